@@ -1,0 +1,158 @@
+# ---------------------------------------------------------------------------
+# macro.py   cycle stimulus and deck text for hr_core benches
+# ---------------------------------------------------------------------------
+from dataclasses import dataclass
+
+ROWS = 16
+COLUMNS = 16
+PERIOD = 20e-9
+HIGH = 10e-9
+EDGE = 0.2e-9
+FIRST_EDGE = 20e-9
+INPUT_LEAD = 8e-9          # inputs move 2 ns after the falling edge
+SOURCE_OHMS = 1000
+CLOCK_OHMS = 200
+DOUT_LOAD = "20f"
+GMIN = 1e-12
+
+CHECKER = 0xAAAA
+INVERSE = 0x5555
+ALL_ONE = 0xFFFF
+
+
+@dataclass
+class Cycle:
+    op: str = "idle"        # idle, write, read, or hold (clock stopped low)
+    row: int = 0
+    data: int = 0
+    tap: int = 8
+    hold: float = 0.0
+
+
+def checker_word(row, inverse=False):
+    return INVERSE if (row % 2) ^ inverse else CHECKER
+
+
+def expected_words(cycles):
+    """The stored word that each read cycle must return, by cycle index."""
+    stored, expected = {}, {}
+    for k, cycle in enumerate(cycles):
+        if cycle.op == "write":
+            stored[cycle.row] = cycle.data
+        elif cycle.op == "read":
+            expected[k] = stored[cycle.row]
+    return expected
+
+
+class Schedule:
+    """Start times of each cycle and the waveforms of every core input."""
+
+    def __init__(self, cycles, tail=PERIOD):
+        if not cycles:
+            raise ValueError("empty schedule")
+        self.cycles = list(cycles)
+        self.starts = []
+        t = FIRST_EDGE
+        for cycle in self.cycles:
+            if cycle.op not in ("idle", "write", "read", "hold"):
+                raise ValueError(f"unknown cycle {cycle.op!r}")
+            if not 0 <= cycle.row < ROWS or not 0 <= cycle.tap < 18:
+                raise ValueError(f"row or tap out of range in {cycle}")
+            self.starts.append(t)
+            t += cycle.hold if cycle.op == "hold" else PERIOD
+        self.stop = t + tail
+
+    def reads(self):
+        return [(k, c) for k, c in enumerate(self.cycles) if c.op == "read"]
+
+    def levels(self, cycle, previous):
+        """Logic levels of every input during CYCLE."""
+        level = {"wen": cycle.op == "write", "ren": cycle.op == "read"}
+        active = cycle.op in ("write", "read")
+        for r in range(ROWS):
+            level[f"row{r}"] = active and r == cycle.row
+        data = cycle.data if cycle.op == "write" else previous
+        for c in range(COLUMNS):
+            level[f"din{c}"] = bool(data >> c & 1)
+        for b in range(5):
+            level[f"tap{b}"] = bool(cycle.tap >> b & 1)
+        return level, data
+
+    def waves(self):
+        names = (["wen", "ren"] + [f"row{r}" for r in range(ROWS)]
+                 + [f"din{c}" for c in range(COLUMNS)]
+                 + [f"tap{b}" for b in range(5)])
+        points = {name: [] for name in names}
+        data = 0
+        state, data = self.levels(Cycle(op="idle", tap=self.cycles[0].tap),
+                                  data)
+        for name in names:
+            points[name].append((0.0, state[name]))
+        for start, cycle in zip(self.starts, self.cycles):
+            new, data = self.levels(cycle, data)
+            change = start - INPUT_LEAD
+            for name in names:
+                if new[name] != state[name]:
+                    points[name].append((change, state[name]))
+                    points[name].append((change + EDGE, new[name]))
+            state = new
+        clock = [(0.0, False)]
+        for start, cycle in zip(self.starts, self.cycles):
+            if cycle.op == "hold":
+                continue
+            clock += [(start, False), (start + EDGE, True),
+                      (start + HIGH, True), (start + HIGH + EDGE, False)]
+        points["clk"] = clock
+        for name in points:
+            points[name].append((self.stop, points[name][-1][1]))
+        return points
+
+
+def pwl(points):
+    parts = []
+    for time, high in points:
+        parts.append(f"{time * 1e9:.4f}n {'{vdd}' if high else '0'}")
+    lines, line = [], "pwl("
+    for part in parts:
+        if len(line) + len(part) > 76:
+            lines.append(line)
+            line = "+ "
+        line += part + " "
+    lines.append(line.rstrip() + ")")
+    return "\n".join(lines)
+
+
+def sources(schedule):
+    out = ["* supplies and inputs behind their source resistance",
+           "Vdd vdd 0 {vdd}",
+           "Vss vss 0 0"]
+    for name, points in schedule.waves().items():
+        ohms = CLOCK_OHMS if name == "clk" else SOURCE_OHMS
+        out.append(f"V{name} {name}_drive 0 {pwl(points)}")
+        out.append(f"R{name} {name}_drive {name} {ohms}")
+    return "\n".join(out)
+
+
+def core_instance():
+    ports = (["clk"] + [f"row{r}" for r in range(ROWS)] + ["wen", "ren"]
+             + [f"din{c}" for c in range(COLUMNS)]
+             + [f"tap{b}" for b in range(5)]
+             + [f"dout{c}" for c in range(COLUMNS)] + ["vdd", "vss"])
+    lines, line = [], "Xcore"
+    for port in ports + ["hr_core"]:
+        if len(line) + len(port) > 76:
+            lines.append(line)
+            line = "+"
+        line += " " + port
+    lines.append(line)
+    loads = [f"Cdout{c} dout{c} 0 {DOUT_LOAD}" for c in range(COLUMNS)]
+    return "\n".join(lines + ["", "* next-stage load on every output"]
+                     + loads)
+
+
+def options(gmin=GMIN):
+    return f".option gmin={gmin:g} num_threads=1"
+
+
+def saves(names):
+    return "\n".join(f".save {name}" for name in names)
