@@ -36,6 +36,69 @@ def head(title, name, what):
     ])
 
 
+# A failed meas leaves its vector as it was, and a failed let keeps the old
+# value, so every measured vector starts at a sentinel and every figure is
+# printed only when no measurement failed. A check that cannot run then
+# prints no figure, which fails the row.
+SENTINEL = "1e30"
+
+
+def measure(name, spec, analysis="tran"):
+    """A meas line with its sentinel and its miss count."""
+    return [f"let {name} = {SENTINEL}",
+            f"meas {analysis} {name} {spec}",
+            f"let missed = missed + ({name} ge {SENTINEL})"]
+
+
+def finished(bench, stop):
+    """Counts a miss when the run ended before STOP seconds: meas avg cuts
+    its window at the end of the run, and an index past the end is
+    clamped to the last point, so neither fails by itself."""
+    return ["let tend = 0", "let tend = vecmax(time)",
+            f"if tend lt {(stop - 0.1e-9) * 1e9:.3f}e-9",
+            "  let missed = missed + 1",
+            f'  echo "{bench}: the run stopped at $&tend s"',
+            "end"]
+
+
+def linearize():
+    """linearize makes a new plot, which does not hold the vectors that let
+    made before it, so the miss count crosses over in a variable."""
+    return ['set carried = "$&missed"', "linearize", "let missed = $carried"]
+
+
+def read_check(label, word, index, columns=COLUMNS):
+    """Adds the wrong bits of dout at point INDEX against WORD to errors;
+    a read that cannot be evaluated counts as a miss."""
+    terms = [f"(v(dout{c})[{index}] {'lt' if word >> c & 1 else 'gt'} half)"
+             for c in range(columns)]
+    return [f"* read in {label}, word {word:04x}",
+            "let wrong = -1",
+            "let wrong = " + " + ".join(terms),
+            "if wrong lt 0",
+            "  let missed = missed + 1",
+            "else",
+            "  let errors = errors + wrong",
+            "  if wrong gt 0",
+            f'    echo "wrong bits in {label}, word {word:04x}: $&wrong"',
+            "  end",
+            "end"]
+
+
+def half_supply():
+    """half = vdd / 2, counted as a miss when v(vdd) is missing."""
+    return [f"let half = {SENTINEL}", "let half = 0.5 * v(vdd)[0]",
+            f"let missed = missed + (half ge {SENTINEL})"]
+
+
+def verdict(bench, figure_lines):
+    """FIGURE_LINES only when no measurement of the run was missed."""
+    return (["if missed eq 0"] + ["  " + line for line in figure_lines]
+            + ["else",
+               f'  echo "{bench}: $&missed measurements failed, so no figure"',
+               "end"])
+
+
 def idle(count):
     return [Cycle("idle", tap=TAP) for _ in range(count)]
 
@@ -67,22 +130,14 @@ def rw_deck():
              sources(schedule), "", core_instance(), "", dout_saves(), "",
              ".control", "set num_threads=1",
              f"tran {step * 1e9:g}n {schedule.stop * 1e9:.1f}n",
-             "linearize", "let half = 0.5 * v(vdd)[0]", "let errors = 0"]
+             "let missed = 0"]
+    lines += finished("rw", schedule.stop) + linearize()
+    lines += ["let errors = 0"] + half_supply()
     for k, word in expected.items():
         index = round((schedule.starts[k] + SAMPLE) / step)
-        row = cycles[k].row
-        lines.append(f"* read in cycle {k}, row {row}, word {word:04x}")
-        lines.append("let wrong = 0")
-        for c in range(COLUMNS):
-            sense = "lt" if word >> c & 1 else "gt"
-            lines.append(f"let wrong = wrong + (v(dout{c})[{index}] "
-                         f"{sense} half)")
-        lines += ["let errors = errors + wrong",
-                  "if wrong > 0",
-                  f'  echo "wrong bits in cycle {k}, row {row}, word '
-                  f'{word:04x}: $&wrong"',
-                  "end"]
-    lines += ['echo "errors = $&errors"', ".endc", ".end", ""]
+        lines += read_check(f"cycle {k}, row {cycles[k].row}", word, index)
+    lines += verdict("rw", ['echo "errors = $&errors"'])
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -105,20 +160,22 @@ def access_deck():
              sources(schedule), "", core_instance(), "", dout_saves(), "",
              ".control", "set num_threads=1",
              f"tran 1n {schedule.stop * 1e9:.1f}n",
-             "let half = 0.5 * v(vdd)[0]", "let worst = 0"]
+             "let missed = 0", "let worst = 0"]
+    lines += finished("access", schedule.stop) + half_supply()
     for k, edge in ((rising_read, "rise"), (falling_read, "fall")):
         start = schedule.starts[k] * 1e9
-        lines.append(f"meas tran clk{k} when v(clk)=half rise=1 "
-                     f"from={start - 1:.3f}n to={start + 5:.3f}n")
+        lines += measure(f"clk{k}", f"when v(clk)=half rise=1 "
+                         f"from={start - 1:.3f}n to={start + 5:.3f}n")
         for c in range(COLUMNS):
-            lines.append(f"meas tran out{k}_{c} when v(dout{c})=half "
-                         f"{edge}=1 from={start:.3f}n "
-                         f"to={start + PERIOD * 1e9:.3f}n")
+            lines += measure(f"out{k}_{c}", f"when v(dout{c})=half "
+                             f"{edge}=1 from={start:.3f}n "
+                             f"to={start + PERIOD * 1e9:.3f}n")
             lines.append(f"let delay = out{k}_{c} - clk{k}")
             lines.append("let worst = 0.5 * (worst + delay + "
                          "abs(worst - delay))")
-    lines += ["let access_ns = worst * 1e9",
-              'echo "access_ns = $&access_ns"', ".endc", ".end", ""]
+    lines += verdict("access", ["let access_ns = worst * 1e9",
+                                'echo "access_ns = $&access_ns"'])
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -142,10 +199,13 @@ def power_deck():
              saves(["v(vdd)", "i(Vdd)"]), "",
              ".control", "set num_threads=1",
              f"tran 1n {schedule.stop * 1e9:.1f}n",
-             f"meas tran supply avg i(Vdd) from={start * 1e9:.3f}n "
-             f"to={stop * 1e9:.3f}n",
-             "let power_uw = -supply * v(vdd)[0] * 1e6",
-             'echo "power_uw = $&power_uw"', ".endc", ".end", ""]
+             "let missed = 0"]
+    lines += finished("power", schedule.stop)
+    lines += measure("supply", f"avg i(Vdd) from={start * 1e9:.3f}n "
+                     f"to={stop * 1e9:.3f}n")
+    lines += verdict("power", ["let power_uw = -supply * v(vdd)[0] * 1e6",
+                               'echo "power_uw = $&power_uw"'])
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -223,14 +283,17 @@ def testmode_deck():
               saves(["v(vdd)"] + [f"v({n})" for n in flags]), "",
               ".control", "set num_threads=1",
               f"tran 1n {TEST_STOP * 1e9:.1f}n",
-              "let half = 0.5 * v(vdd)[0]",
-              f"meas tran done find v(tm_done) at={TEST_STOP * 1e9 - 1:.1f}n",
-              f"meas tran pass find v(tm_pass) at={TEST_STOP * 1e9 - 1:.1f}n",
-              f"meas tran busy find v(tm_busy) at={TEST_STOP * 1e9 - 1:.1f}n",
-              f"meas tran error find v(tm_err) at={TEST_STOP * 1e9 - 1:.1f}n",
-              "let pass_flag = (done gt half) * (pass gt half) * "
-              "(busy lt half) * (error lt half)",
-              'echo "pass_flag = $&pass_flag"', ".endc", ".end", ""]
+              "let missed = 0"]
+    lines += finished("testmode", TEST_STOP) + half_supply()
+    at = f"at={TEST_STOP * 1e9 - 1:.1f}n"
+    for name, flag in (("done", "tm_done"), ("pass", "tm_pass"),
+                       ("busy", "tm_busy"), ("error", "tm_err")):
+        lines += measure(name, f"find v({flag}) {at}")
+    lines += verdict("testmode", [
+        "let pass_flag = (done gt half) * (pass gt half) * "
+        "(busy lt half) * (error lt half)",
+        'echo "pass_flag = $&pass_flag"'])
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -88,13 +88,23 @@ let loop_deg = 180*cph(loop)/pi
 let dc_db = loop_db[0]
 let dc_deg = loop_deg[0]
 echo "loop_dc_db = $&dc_db"
+* A failed meas keeps the vector as it was, so each starts at a sentinel and
+* the figure is printed only when both were found.
 if (dc_db gt 0) and (abs(dc_deg) lt 10)
+  let unity = 1e30
   meas ac unity when loop_db=0 fall=1
+  let crossing = 1e30
   meas ac crossing find loop_deg at=unity
-  let phase_margin_deg = 180 + crossing
-  let unity_gain_mhz = unity/1e6
-  echo "unity_gain_mhz = $&unity_gain_mhz"
-  echo "phase_margin_deg = $&phase_margin_deg"
+  if (unity lt 1e30) and (crossing lt 1e30)
+    let phase_margin_deg = 180 + crossing
+    let unity_gain_mhz = unity/1e6
+    echo "unity_gain_mhz = $&unity_gain_mhz"
+    echo "phase_margin_deg = $&phase_margin_deg"
+  else
+    echo "park: no unity-gain crossing found, so no figure"
+  end
+else
+  echo "park: no loop gain above unity with negative feedback, so no figure"
 end
 .endc
 

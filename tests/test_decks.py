@@ -1,0 +1,117 @@
+# ---------------------------------------------------------------------------
+# test_decks.py   the figure guards of the generated decks, run in ngspice
+# ---------------------------------------------------------------------------
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent
+                       / "benches"))
+
+import gen_decks  # noqa: E402
+from hrsim.waves import figures  # noqa: E402
+
+# A 1.2 V supply, a 0-to-1 V pulse that rises at 2 ns and falls at 7 ns,
+# dout0 at 1.2 V (reads 1) and dout1 at 0 V (reads 0).
+CIRCUIT = """guard test
+Vdd vdd 0 1.2
+Va a 0 PULSE(0 1 2n 0.1n 0.1n 4.9n 100n)
+Ra a 0 1k
+Rd vdd 0 1k
+Vd0 dout0 0 1.2
+Vd1 dout1 0 0
+"""
+STOP = 10e-9
+FIVE_NS = 500        # point of 5 ns at the 0.01 ns print step
+
+
+def simulate(tmp_path, body, tran_stop=STOP):
+    deck = CIRCUIT + "\n".join(
+        [".control", f"tran 0.01n {tran_stop * 1e9:g}n", "let missed = 0"]
+        + body + [".endc", ".end", ""])
+    path = tmp_path / "guard.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True,
+                          text=True, timeout=60, cwd=tmp_path)
+    return figures(done.stdout), done.stdout
+
+
+def edge_body(level="half"):
+    return (gen_decks.finished("guard", STOP) + gen_decks.half_supply()
+            + gen_decks.measure("rise", f"when v(a)={level} rise=1")
+            + gen_decks.measure("fall", f"when v(a)={level} fall=1")
+            + gen_decks.verdict("guard", [
+                "let width_ns = (fall - rise) * 1e9",
+                'echo "width_ns = $&width_ns"']))
+
+
+def read_body(words, columns=2):
+    body = gen_decks.finished("guard", STOP) + gen_decks.linearize()
+    body += ["let errors = 0"] + gen_decks.half_supply()
+    for n, word in enumerate(words):
+        body += gen_decks.read_check(f"read {n}", word, FIVE_NS, columns)
+    return body + gen_decks.verdict("guard", ['echo "errors = $&errors"'])
+
+
+def test_all_measures_found_print_the_known_figure(tmp_path):
+    found, _ = simulate(tmp_path, edge_body())
+    # half of 1.2 V is 0.6 V: the rise crosses it 0.06 ns into its ramp
+    # (2.06 ns) and the fall 0.04 ns into its ramp (7.04 ns), 4.98 ns apart
+    assert found["rise"] == pytest.approx(2.06e-9, abs=1e-12)
+    assert found["width_ns"] == pytest.approx(4.98, abs=0.005)
+
+
+def test_a_failed_measure_prints_no_figure(tmp_path):
+    found, text = simulate(tmp_path, edge_body(level="2"))
+    assert "width_ns" not in found
+    assert "guard: 2 measurements failed, so no figure" in text
+
+
+def test_a_run_that_stops_early_prints_no_figure(tmp_path):
+    # both edges lie inside 8 ns, so only the end-of-run check can see it
+    found, text = simulate(tmp_path, edge_body(), tran_stop=8e-9)
+    assert "width_ns" not in found
+    assert "guard: the run stopped at" in text
+
+
+def test_a_missing_supply_prints_no_figure(tmp_path):
+    body = [line.replace("v(vdd)", "v(nosuchnode)") for line in edge_body()]
+    found, text = simulate(tmp_path, body)
+    assert "width_ns" not in found
+    assert "measurements failed, so no figure" in text
+
+
+def test_an_average_cut_short_prints_no_figure(tmp_path):
+    body = (gen_decks.finished("guard", STOP)
+            + gen_decks.measure("level", "avg v(vdd) from=1n to=9n")
+            + gen_decks.verdict("guard", ['echo "level_v = $&level"']))
+    found, _ = simulate(tmp_path, body)
+    assert found["level_v"] == pytest.approx(1.2, rel=1e-3)
+    found, text = simulate(tmp_path, body, tran_stop=5e-9)
+    assert "level_v" not in found
+    assert "guard: the run stopped at" in text
+
+
+def test_reads_count_each_wrong_bit(tmp_path):
+    # word 1 matches; word 2 has both bits wrong; word 3 has bit 1 wrong
+    found, text = simulate(tmp_path, read_body([0b01, 0b10, 0b11]))
+    assert found["errors"] == 3
+    assert "wrong bits in read 1, word 0002: 2" in text
+    assert "wrong bits in read 0" not in text
+
+
+def test_reads_after_an_early_stop_print_no_figure(tmp_path):
+    # point 500 still lies inside a 6 ns run, and a later index would be
+    # clamped, so only the end-of-run miss carried over linearize stops it
+    found, text = simulate(tmp_path, read_body([0b01]), tran_stop=6e-9)
+    assert "errors" not in found
+    assert "guard: the run stopped at" in text
+
+
+def test_reads_of_a_missing_output_print_no_figure(tmp_path):
+    # dout2 does not exist
+    found, text = simulate(tmp_path, read_body([0b001], columns=3))
+    assert "errors" not in found
+    assert "guard: 1 measurements failed, so no figure" in text

@@ -43,6 +43,7 @@ tools/kit.py on the schematic, unless an entry names another run.
 | 4.3 | The test sequence never started | tm_start came before the second flop of the reset synchroniser released | the bench raises tm_start after the sixth clock edge |
 | 4.4 | 22 s of CPU per macro cycle | the default sparse solver spent 39 ms per factor on the 2,000-device macro | KLU (option klu), 2.3 s per cycle |
 | 4.5 | The test sequencer wrote every other row and always the even-row word | between in_low and in_high an adc_bridge output is unknown, and the 0-x-1 clock edge triggered every flop twice | one threshold at half supply for every input bridge |
+| 4.6 | A deck could print a figure after a failed measurement (seen on a small RC deck, not on the macro) | in ngspice a failed meas leaves its vector as it was and a failed let keeps the old value, so access kept the previous column's delay; meas avg cuts its window at the end of a run that stopped early, and an index past the end is clamped to the last point | every measured vector starts at a sentinel, the run's end time is checked, and the figure is printed only when nothing was missed (gen_decks.py finished, measure, verdict; park.sp likewise); tests/test_decks.py runs each case |
 
 ## 5 Sense amplifier at a high input common mode
 
