@@ -76,7 +76,9 @@ words in every row at the typical corner:
 
     make sim BENCH=rw CORNER=tt
 
-The measurement code and the sizing-table readers have their own tests:
+The measurement code, the sizing-table readers and the figure guards of
+the decks (a deck prints its figure only when every measurement was found)
+have their own tests:
 
     make test
 
