@@ -29,7 +29,7 @@ test mode.
 ## 2 Results
 
 The figures below come from the `signoff run` of .ci/run on a clean clone
-of commit d50e2ee (signoff 1.6c, 8 cores, 3039 s wall time), every one on
+of commit 5fb13ab (signoff 1.6c, 8 cores, 2910 s wall time), every one on
 the schematic with estimated wire loads. That run ended SIGNOFF OPEN, with
 every transistor row met. The rows without a figure have no bench yet and
 stand in signoff/pending.
@@ -59,11 +59,11 @@ every column, and a tenfold lower gmin (1e-15 S) moved the result by
 1.77%. The read bitline swings nearly rail to rail before the replica
 trips, so the window is wide and the trim range sits above its centre.
 
-In that run the rw bench took 511 s of wall time for 130 cycles of 20 ns
+In that run the rw bench took 473 s of wall time for 130 cycles of 20 ns
 at tt while eight simulations shared the eight cores, so the first cut
-costs about 3.9 s per active macro cycle with KLU and device bypass on
+costs about 3.6 s per active macro cycle with KLU and device bypass on
 that loaded machine. Idle cycles move only the clock buffer. The whole CI
-run took 3039 s of wall time on 8 cores, above the 30 minutes that CI aims
+run took 2910 s of wall time on 8 cores, above the 30 minutes that CI aims
 at. The 25 margin samples (a trim run at the tester condition and a margin
 run of 66 cycles each, about 9 minutes a sample) are the largest part, and
 the five testmode runs, which signoff starts last, add about 16 minutes at
