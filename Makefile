@@ -2,11 +2,12 @@
 # Makefile   builds, tests and sign-off of huiretain
 # ---------------------------------------------------------------------------
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
 CONFIG   := signoff/huiretain.toml
 BENCH    ?= rw
 CORNER   ?= tt
 
-.PHONY: all rtl netlists decks test sim signoff char blocks clean
+.PHONY: all rtl netlists decks test sim signoff char blocks clean crossings mismatch
 
 all: rtl
 
@@ -30,17 +31,38 @@ decks:
 char:
 	$(PYTHON) char/char.py
 
+.PHONY: layout layout-png
+layout:
+	$(PYTHON) layout/hr_array.py
+
+# the committed picture; needs the Python that carries klayout
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py
+
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 test:
 	$(PYTHON) -m pytest -q tests
 
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Records outside CI
+# ---------------------------------------------------------------------------
+CORES ?= $(shell nproc)
+
+crossings: rtl layout
+	$(PYTHON) crossings/run.py -j $(CORES)
+
+# 30 seeded samples of the margin bench at ss and ff
+mismatch: rtl layout
+	signoff sim -j $(CORES) --samples 30 --corner ss,ff --out build/mismatch \
+		$(CONFIG) margin | tee build/mismatch.log
 
 clean:
 	rm -rf build

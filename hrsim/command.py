@@ -4,10 +4,12 @@
 import os
 import pathlib
 import sys
+from dataclasses import dataclass
 
 from .macro import (COLUMNS, ROWS, Cycle, Schedule, checker_word,
                     core_instance, expected_words, options, saves, sources)
-from .measure import decision_margins, pick_code, tap_of_code
+from .measure import (decision_margins, judged, pick_code, read_errors,
+                      tap_of_code)
 from .spice import ROOT, SimulationError, condition_header, run, signoff_files
 from .waves import read_wrdata
 
@@ -15,7 +17,15 @@ TESTER_VDD = 1.8
 TESTER_TEMP = 27
 START_CODE = 8
 WAVE_NODES = (["xcore.sae", "xcore.vref"]
-              + [f"xcore.rbl{c}" for c in range(COLUMNS)])
+              + [f"xcore.rbl{c}" for c in range(COLUMNS)]
+              + [f"dout{c}" for c in range(COLUMNS)])
+
+
+@dataclass
+class Trim:
+    code: int           # code the die keeps
+    run_code: int       # code of the run it was picked from
+    margins: list       # margins of that run, which read every bit right
 
 
 def environment():
@@ -26,6 +36,15 @@ def environment():
     if not folder or not vdd:
         raise SimulationError("SIGNOFF_DIR or SIGNOFF_VDD is not set")
     return header.read_text(), netlist, pathlib.Path(folder), float(vdd)
+
+
+def at_tester_condition():
+    """True when this run's own supply and temperature are the tester's."""
+    vdd, temp = os.environ.get("SIGNOFF_VDD"), os.environ.get("SIGNOFF_TEMP")
+    if not vdd or not temp:
+        raise SimulationError("SIGNOFF_VDD or SIGNOFF_TEMP is not set")
+    return (abs(float(vdd) - TESTER_VDD) < 1e-6
+            and abs(float(temp) - TESTER_TEMP) < 1e-6)
 
 
 def checker_cycles(tap):
@@ -45,7 +64,6 @@ def deck(header_text, netlist, cycles, gmin, title):
         title,
         header_text,
         f".include {netlist}",
-        f".include {ROOT / 'spice' / 'hr_array.spice'}",
         f".include {ROOT / 'spice' / 'hr_core.spice'}",
         options(gmin),
         sources(schedule),
@@ -64,24 +82,53 @@ def deck(header_text, netlist, cycles, gmin, title):
     return schedule, text
 
 
-def margins(header_text, netlist, folder, cycles, vdd, name, gmin=1e-12):
-    """Run CYCLES and return the decision-instant margin of every read."""
+def reads(header_text, netlist, folder, cycles, vdd, name, gmin=1e-12):
+    """Run CYCLES; return the decision-instant margin of every read and
+    the reads whose dout differs from the stored bit."""
     schedule, text = deck(header_text, netlist, cycles, gmin,
                           f"huiretain {name} run")
     run(text, folder / name, name)
     wave = read_wrdata(folder / name / "wave.txt")
-    return decision_margins(wave, schedule, vdd, expected_words(cycles))
+    expected = expected_words(cycles)
+    return (decision_margins(wave, schedule, vdd, expected),
+            read_errors(wave, schedule, vdd, expected))
+
+
+def margins(header_text, netlist, folder, cycles, vdd, name, gmin=1e-12):
+    """Run CYCLES and return the margin of every read, a misread cell
+    counted at zero or below."""
+    found, errors = reads(header_text, netlist, folder, cycles, vdd, name,
+                          gmin)
+    return judged(found, errors)
+
+
+def trim(header_text, netlist, folder):
+    """Trim of this process corner and sample, found at the tester
+    condition with fresh checkerboard data, as the die keeps it.
+
+    A run that misread gives no code. The code picked from its margins is
+    tried in a second run, and the trim fails unless that run reads every
+    bit right."""
+    tester = condition_header(header_text, vdd=TESTER_VDD, temp=TESTER_TEMP)
+    code = START_CODE
+    for name in ("trim", "trim_again"):
+        found, errors = reads(tester, netlist, folder,
+                              checker_cycles(tap_of_code(code)), TESTER_VDD,
+                              name)
+        picked, _ = pick_code(found, code, TESTER_VDD)
+        if not errors:
+            return Trim(picked, code, found)
+        print(f"# {name} at code {code} misread {len(errors)} bits, "
+              f"first {errors[0]}")
+        if picked == code:
+            break
+        code = picked
+    raise SimulationError(f"the trim misread at code {code}")
 
 
 def tester_trim(header_text, netlist, folder):
-    """Trim code of this process corner and sample, found at the tester
-    condition with fresh checkerboard data, as the die keeps it."""
-    tester = condition_header(header_text, vdd=TESTER_VDD, temp=TESTER_TEMP)
-    found = margins(tester, netlist, folder,
-                    checker_cycles(tap_of_code(START_CODE)), TESTER_VDD,
-                    "trim")
-    code, _ = pick_code(found, START_CODE, TESTER_VDD)
-    return code
+    """Trim code of this process corner and sample."""
+    return trim(header_text, netlist, folder).code
 
 
 def main(body):

@@ -47,9 +47,8 @@ def netlist():
         " vdd vss hr_timing",
         f"Xref {bus('tap', 5)} vref vdd vss hr_ref",
         "",
-        "* array and its wire loads",
+        "* array",
         wrap(f"Xarray {array_ports} vrep vss hr_array"),
-        wrap(f"Xwires {array_ports} vss hr_array_wires"),
         "",
         "* word-line drivers",
     ]

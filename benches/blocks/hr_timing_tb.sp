@@ -3,7 +3,6 @@
 * hr_timing_tb.sp   read, write and idle cycles of hr_timing
 * ---------------------------------------------------------------------------
 
-.include $ROOT/spice/hr_array.spice
 .option gmin=1e-12
 .option num_threads=1
 
@@ -76,72 +75,56 @@ Xwd13 din_zero wdrive park pre_n wbl13 rbl13 vdd vss hr_wdrv
 Xwd14 din_one wdrive park pre_n wbl14 rbl14 vdd vss hr_wdrv
 Xwd15 din_zero wdrive park pre_n wbl15 rbl15 vdd vss hr_wdrv
 
-* array with replica column and wire estimate
+* array with replica column
 Xarray wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12
 + wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10
 + rwl11 rwl12 rwl13 rwl14 rwl15 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8
 + wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5
 + rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rbl_rep vrep vss
 + hr_array
-Xwires wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12
-+ wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10
-+ rwl11 rwl12 rwl13 rwl14 rwl15 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8
-+ wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5
-+ rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rbl_rep vss
-+ hr_array_wires
 
-* sense-amplifier tails on sae, one 2 um NMOS and two reset PMOS each
-XSN0 vss sae vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSPA0 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSPB0 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSN1 vss sae vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSPA1 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSPB1 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSN2 vss sae vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSPA2 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSPB2 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSN3 vss sae vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSPA3 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSPB3 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSN4 vss sae vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSPA4 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSPB4 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSN5 vss sae vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSPA5 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSPB5 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSN6 vss sae vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSPA6 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSPB6 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSN7 vss sae vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSPA7 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSPB7 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSN8 vss sae vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSPA8 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSPB8 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSN9 vss sae vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSPA9 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSPB9 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSN10 vss sae vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSPA10 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSPB10 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSN11 vss sae vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSPA11 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSPB11 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSN12 vss sae vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSPA12 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSPB12 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSN13 vss sae vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSPA13 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSPB13 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSN14 vss sae vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSPA14 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSPB14 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSN15 vss sae vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSPA15 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSPB15 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* sense amplifiers, the replica one held in sample as in hr_core
+* vref comes from a tap of the string through its switch and plate.
+vvref vref_s 0 {0.6*vdd}
+rvref vref_s vref 10k
+XCref vref vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+Xsa0 rbl0 vref sae dout0 vdd vss hr_sa
+Cdout0 dout0 vss 20f
+Xsa1 rbl1 vref sae dout1 vdd vss hr_sa
+Cdout1 dout1 vss 20f
+Xsa2 rbl2 vref sae dout2 vdd vss hr_sa
+Cdout2 dout2 vss 20f
+Xsa3 rbl3 vref sae dout3 vdd vss hr_sa
+Cdout3 dout3 vss 20f
+Xsa4 rbl4 vref sae dout4 vdd vss hr_sa
+Cdout4 dout4 vss 20f
+Xsa5 rbl5 vref sae dout5 vdd vss hr_sa
+Cdout5 dout5 vss 20f
+Xsa6 rbl6 vref sae dout6 vdd vss hr_sa
+Cdout6 dout6 vss 20f
+Xsa7 rbl7 vref sae dout7 vdd vss hr_sa
+Cdout7 dout7 vss 20f
+Xsa8 rbl8 vref sae dout8 vdd vss hr_sa
+Cdout8 dout8 vss 20f
+Xsa9 rbl9 vref sae dout9 vdd vss hr_sa
+Cdout9 dout9 vss 20f
+Xsa10 rbl10 vref sae dout10 vdd vss hr_sa
+Cdout10 dout10 vss 20f
+Xsa11 rbl11 vref sae dout11 vdd vss hr_sa
+Cdout11 dout11 vss 20f
+Xsa12 rbl12 vref sae dout12 vdd vss hr_sa
+Cdout12 dout12 vss 20f
+Xsa13 rbl13 vref sae dout13 vdd vss hr_sa
+Cdout13 dout13 vss 20f
+Xsa14 rbl14 vref sae dout14 vdd vss hr_sa
+Cdout14 dout14 vss 20f
+Xsa15 rbl15 vref sae dout15 vdd vss hr_sa
+Cdout15 dout15 vss 20f
+Xsa_rep rbl_rep vref vss dout_rep vdd vss hr_sa
 
 .save v(clk) v(vdd) v(rpulse) v(wpulse) v(pre_n) v(sae) v(wdrive) v(park)
 + v(rbl_rep) v(vrep) v(rwl0) v(wwl0) v(rbl0) v(rbl1) v(wbl0) v(wbl1)
++ v(xtiming.det)
 
 .control
 set num_threads=1
@@ -174,6 +157,13 @@ let sae_after_pre_ns = t_sae_off - t_pre_on
 meas tran rbl0_at_sae find v(rbl0) at=t_sae
 meas tran rbl1_at_sae find v(rbl1) at=t_sae
 meas tran vrep_v avg v(vrep) from=1n to=9n
+
+* replica swing at the detector, and the detector at rest
+meas tran t_det when v(xtiming.det)=$&half rise=1
+meas tran rep_at_det find v(rbl_rep) at=t_det
+let rep_trip_mv = 1000*(vd - rep_at_det)
+meas tran det_rest avg v(xtiming.det) from=1n to=9n
+let det_rest_mv = 1000*det_rest
 
 * ===========================================================================
 * Write cycle
@@ -258,6 +248,8 @@ echo "rwl_margin = $&rwl_margin"
 echo "rbl0_at_sae = $&rbl0_at_sae"
 echo "rbl1_at_sae = $&rbl1_at_sae"
 echo "vrep_v = $&vrep_v"
+echo "rep_trip_mv = $&rep_trip_mv"
+echo "det_rest_mv = $&det_rest_mv"
 echo "clk_wwl = $&clk_wwl"
 echo "wpulse_wwl = $&wpulse_wwl"
 echo "clk_wdrive = $&clk_wdrive"
