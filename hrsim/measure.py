@@ -1,20 +1,22 @@
 # ---------------------------------------------------------------------------
-# measure.py   decision-instant margins, trim pick, retention bisection
+# measure.py   decision-instant margins, read errors, trim pick, retention
 # ---------------------------------------------------------------------------
 import math
 
 from .waves import WaveError, crossing, value_at
 
 TAPS = 36
-FIRST_TRIM_TAP = 19
+LOWEST_TAP = 18
+FIRST_TRIM_TAP = LOWEST_TAP + 1
 CODES = 16
+SAMPLE = 19e-9             # dout is read 1 ns before the next rising edge
 
 
 def tap_of_code(code):
-    """tap[4:0] value (string tap minus 18) of trim code CODE."""
+    """tap[4:0] value (string tap minus LOWEST_TAP) of trim code CODE."""
     if not 0 <= code < CODES:
         raise ValueError(f"trim code {code} out of range")
-    return FIRST_TRIM_TAP + code - 18
+    return FIRST_TRIM_TAP + code - LOWEST_TAP
 
 
 def decision_margins(wave, schedule, vdd, expected):
@@ -41,11 +43,54 @@ def decision_margins(wave, schedule, vdd, expected):
     return found
 
 
+def read_errors(wave, schedule, vdd, expected, sample=SAMPLE):
+    """Every read whose dout differs from the stored bit, SAMPLE after the
+    cycle starts. Returns a list of (cycle, column, bit)."""
+    time = wave["time"]
+    wrong = []
+    reads = schedule.reads()
+    if not reads:
+        raise WaveError("the schedule holds no read")
+    for k, _ in reads:
+        instant = schedule.starts[k] + sample
+        word = expected[k]
+        for column in range(16):
+            name = f"v(dout{column})"
+            if name not in wave:
+                raise WaveError(f"the run saved no {name}")
+            level = value_at(time, wave[name], instant)
+            bit = word >> column & 1
+            if (level > vdd / 2) != bool(bit):
+                wrong.append((k, column, bit))
+    return wrong
+
+
+def judged(margins, errors):
+    """Margins with every misread cell held to zero at most, so that no
+    misread passes on a positive rbl - vref."""
+    misread = {(k, column) for k, column, _ in errors}
+    unknown = misread - {(k, column) for k, column, *_ in margins}
+    if unknown:
+        raise ValueError(f"read errors of cells without a margin: "
+                         f"{sorted(unknown)}")
+    return [(k, column, bit, min(m, 0.0) if (k, column) in misread else m)
+            for k, column, bit, m in margins]
+
+
 def worst(margins):
     """The smallest margin and where it was read."""
     if not margins:
         raise ValueError("no margins to judge")
     return min(margins, key=lambda item: item[-1])
+
+
+def shifted(margins, code, to_code, vdd, taps=TAPS):
+    """Margins taken at CODE as they stand at TO_CODE: a tap up adds
+    vdd/TAPS to every expected-1 margin and takes it from every
+    expected-0 margin."""
+    shift = (to_code - code) * vdd / taps
+    return [(k, column, bit, m + shift if bit else m - shift)
+            for k, column, bit, m in margins]
 
 
 def pick_code(margins, code, vdd, taps=TAPS):
@@ -68,6 +113,14 @@ def pick_code(margins, code, vdd, taps=TAPS):
         if best is None or key > best[0]:
             best = (key, candidate, score)
     return best[1], best[2]
+
+
+def centre_tap(margins, code, vdd, taps=TAPS):
+    """String tap, not rounded or clamped, at which the worst expected-1
+    and expected-0 margins of a run at CODE would be equal."""
+    low_one = min(m for *_, bit, m in margins if bit)
+    low_zero = min(m for *_, bit, m in margins if not bit)
+    return FIRST_TRIM_TAP + code + (low_zero - low_one) / 2 / (vdd / taps)
 
 
 def retention(margin_at, target, low, high, steps):

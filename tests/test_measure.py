@@ -1,15 +1,19 @@
 # ---------------------------------------------------------------------------
-# test_measure.py   margins, trim pick and retention search
+# test_measure.py   margins, read errors, trim pick and retention search
 # ---------------------------------------------------------------------------
 import math
+import pathlib
 
 import numpy
 import pytest
 
+from hrsim import command
 from hrsim.macro import Cycle, Schedule
-from hrsim.measure import (decision_margins, pick_code, retention,
-                           tap_of_code, worst)
-from hrsim.waves import WaveError
+from hrsim.measure import (FIRST_TRIM_TAP, centre_tap, decision_margins,
+                           judged, pick_code, read_errors, retention,
+                           shifted, tap_of_code, worst)
+from hrsim.spice import SimulationError
+from hrsim.waves import WaveError, read_wrdata
 
 VDD = 1.8
 
@@ -134,3 +138,155 @@ def test_schedule_inputs_move_while_clock_is_low():
     assert rises[0] == pytest.approx(schedule.starts[0] + 0.2e-9)
     for change in changes:
         assert any(f < change < r for f, r in zip(falls, rises[1:]))
+
+
+# ---------------------------------------------------------------------------
+# Read errors and the zero-margin rule
+# ---------------------------------------------------------------------------
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def one_read():
+    """A read of row 0 in the first cycle, whose edge is at 20 ns, so dout
+    is sampled at 39 ns. The written case stores 0x00FF; column 3 (a 1)
+    and column 12 (a 0) read wrong, and column 5 turns wrong only after
+    39.2 ns."""
+    return Schedule([Cycle("read", row=0, tap=8)]), {0: 0x00FF}
+
+
+def test_read_errors_known_answer():
+    schedule, expected = one_read()
+    wave = read_wrdata(CASES / "read_dout.txt")
+    assert read_errors(wave, schedule, VDD, expected) == [(0, 3, 1),
+                                                          (0, 12, 0)]
+
+
+def test_read_errors_sample_before_the_next_edge():
+    schedule, expected = one_read()
+    wave = read_wrdata(CASES / "read_dout.txt")
+    late = read_errors(wave, schedule, VDD, expected, sample=19.5e-9)
+    assert late == [(0, 3, 1), (0, 5, 1), (0, 12, 0)]
+
+
+def test_read_errors_follow_the_stored_word():
+    schedule, _ = one_read()
+    wave = read_wrdata(CASES / "read_dout.txt")
+    found = read_errors(wave, schedule, VDD, {0: 0xFF00})
+    assert len(found) == 14
+    assert (0, 3, 0) not in found and (0, 12, 1) not in found
+
+
+def test_read_errors_without_a_dout_fail():
+    schedule, expected = one_read()
+    wave = read_wrdata(CASES / "read_dout_missing.txt")
+    with pytest.raises(WaveError):
+        read_errors(wave, schedule, VDD, expected)
+    with pytest.raises(WaveError):
+        read_errors(read_wrdata(CASES / "read_dout.txt"),
+                    Schedule([Cycle("idle")]), VDD, {})
+
+
+def test_a_misread_counts_at_zero_margin():
+    margins = [(0, 3, 1, 0.150), (0, 4, 1, 0.120), (0, 12, 0, -0.040)]
+    result = judged(margins, [(0, 3, 1), (0, 12, 0)])
+    assert result == [(0, 3, 1, 0.0), (0, 4, 1, 0.120), (0, 12, 0, -0.040)]
+    assert worst(result) == (0, 12, 0, -0.040)
+    assert worst(judged(margins[:2], [(0, 3, 1)])) == (0, 3, 1, 0.0)
+
+
+def test_zero_rule_in_both_orders():
+    a = (0, 1, 1, 0.300)
+    b = (0, 2, 0, 0.200)
+    assert worst(judged([a, b], [(0, 1, 1)])) == (0, 1, 1, 0.0)
+    assert worst(judged([b, a], [(0, 1, 1)])) == (0, 1, 1, 0.0)
+    assert worst(judged([a, b], [])) == b
+    assert worst(judged([b, a], [])) == b
+
+
+def test_zero_rule_needs_a_margin_for_every_misread():
+    with pytest.raises(ValueError):
+        judged([(0, 1, 1, 0.3)], [(1, 1, 1)])
+
+
+def test_shifted_known_answer_and_sign():
+    step = VDD / 36
+    margins = [(0, 0, 1, 0.100), (0, 1, 0, 0.300)]
+    up = shifted(margins, 8, 10, VDD)
+    assert up[0][-1] == pytest.approx(0.100 + 2 * step)
+    assert up[1][-1] == pytest.approx(0.300 - 2 * step)
+    down = shifted(margins, 8, 7, VDD)
+    assert down[0][-1] == pytest.approx(0.100 - step)
+    assert down[1][-1] == pytest.approx(0.300 + step)
+
+
+def test_shifted_margin_is_the_pick_score():
+    margins = [(0, 0, 1, 0.05), (0, 1, 0, 0.25), (0, 2, 1, 0.30)]
+    code, score = pick_code(margins, 7, VDD)
+    assert worst(shifted(margins, 7, code, VDD))[-1] == pytest.approx(score)
+
+
+def test_centre_tap_known_answer():
+    step = VDD / 36
+    margins = [(0, 0, 1, 0.10), (0, 1, 0, 0.10 + 4 * step)]
+    assert centre_tap(margins, 8, VDD) == pytest.approx(FIRST_TRIM_TAP + 10)
+    margins = [(0, 0, 1, 0.10 + 4 * step), (0, 1, 0, 0.10)]
+    assert centre_tap(margins, 8, VDD) == pytest.approx(FIRST_TRIM_TAP + 6)
+
+
+# ---------------------------------------------------------------------------
+# Trim against misreads
+# ---------------------------------------------------------------------------
+HEADER = "* tt\n.temp 27\n.param vdd=1.8\n"
+
+
+def fake_runs(monkeypatch, outcomes):
+    """command.reads replaced by OUTCOMES, a list of (margins, errors) in
+    run order; returns the codes of the runs made."""
+    codes = []
+
+    def reads(header, netlist, folder, cycles, vdd, name, gmin=1e-12):
+        codes.append(cycles[0].tap - tap_of_code(0))
+        return outcomes[len(codes) - 1]
+    monkeypatch.setattr(command, "reads", reads)
+    return codes
+
+
+def test_trim_picks_from_a_clean_run(monkeypatch):
+    margins = [(0, 0, 1, 0.05), (0, 1, 0, 0.05 + 4 * VDD / 36)]
+    codes = fake_runs(monkeypatch, [(margins, [])])
+    trim = command.trim(HEADER, "cells.spice", pathlib.Path("."))
+    assert (trim.code, trim.run_code, codes) == (10, 8, [8])
+
+
+def test_trim_retries_a_misread_run_at_its_pick(monkeypatch):
+    margins = [(0, 0, 1, 0.05), (0, 1, 0, 0.05 + 4 * VDD / 36)]
+    again = [(0, 0, 1, 0.12), (0, 1, 0, 0.12 + 2 * VDD / 36)]
+    codes = fake_runs(monkeypatch, [(margins, [(0, 0, 1)]), (again, [])])
+    trim = command.trim(HEADER, "cells.spice", pathlib.Path("."))
+    assert (trim.code, trim.run_code, codes) == (11, 10, [8, 10])
+
+
+def test_trim_never_keeps_a_code_from_a_misread_run(monkeypatch):
+    margins = [(0, 0, 1, 0.05), (0, 1, 0, 0.05 + 4 * VDD / 36)]
+    fake_runs(monkeypatch, [(margins, [(0, 0, 1)]), (margins, [(0, 1, 0)])])
+    with pytest.raises(SimulationError):
+        command.trim(HEADER, "cells.spice", pathlib.Path("."))
+    balanced = [(0, 0, 1, 0.1), (0, 1, 0, 0.1)]
+    codes = fake_runs(monkeypatch, [(balanced, [(0, 0, 1)])])
+    with pytest.raises(SimulationError):
+        command.trim(HEADER, "cells.spice", pathlib.Path("."))
+    assert codes == [8]
+
+
+def test_tester_condition_from_the_run(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert command.at_tester_condition()
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    assert not command.at_tester_condition()
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "0")
+    assert not command.at_tester_condition()
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(SimulationError):
+        command.at_tester_condition()
