@@ -10,10 +10,12 @@ huiretain design review
 ==========
 
 The plan was worked through by hand before any circuit was drawn, and again
-after a second reading of the plan against the requirements. Each failing
-case is listed below with its severity, the fix taken, and the bench or
-test that covers it in this first cut. Cases whose part is not built yet
-name the pending item that holds them.
+after a second reading of the plan against the requirements. The first cut
+was then read as netlists and as waveforms of one write and read at ss and
+ff (rows W1 to W3), and the changed plan was worked through once more (rows
+S1 to S4). Each failing case is listed below with its severity, the fix
+taken, and the bench or test that covers it. Cases whose part is not built
+yet name the pending item that holds them.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +71,8 @@ name the pending item that holds them.
    * - R7
      - tap[4:0] cannot reach taps 32 to 35
      - minor
-     - tap[4:0] carries the tap minus 18; code c selects tap 19 + c
+     - tap[4:0] carries the tap minus the lowest guard tap; code c selects
+       the tap one above it plus c (taps 15 to 30 since W2)
      - hr_ref block bench (every code), margin bench prints trim_code
    * - R8
      - No reset, so Icarus outputs start unknown
@@ -100,3 +103,55 @@ name the pending item that holds them.
        selected by a supply-range setting, in hr_ref, hr_ctrl and the model;
        guard measured at 45.0, 50.0 and 55.0 mV by the hr_ref block bench
      - pending (guard_constant)
+   * - W1
+     - The amplifier kicks a stored-0 bitline down by 150 mV (ss) to
+       280 mV (ff) while the shared vref moves 40 to 80 mV, so two all-0
+       words read as all-1 with 0.29 V of input at code 8 at ss
+     - serious
+     - inputs sampled onto two equal plates that open on sae before the
+       tail turns on; lvt input pair; the decks run at the centre code 8;
+       the margin bench counts read errors and a misread cell counts with
+       no margin
+     - sa block bench at the lowest, middle and highest taps at every
+       corner; rw at every corner at code 8; margin bench (read_errors)
+   * - W2
+     - The replica needs 6 ns to trip at ss while a fresh 1 falls in 2 ns,
+       so access is 7.04 ns and every trim lands on code 0
+     - serious
+     - replica storage gates 46 to 58 mV under a written 1 (the 3.5-sigma
+       fresh cell), an inverter detector with its threshold at a share of
+       vdd, and the range moved to taps 15 to 30
+     - access bench at ss; margin bench prints every sample's trim code
+   * - W3
+     - Park settling of 10 to 15 ns at ss and about 15 mV of vref residue
+       after each sense at ff
+     - minor
+     - none needed for function; the amplifier samples vref at each sense,
+       so the residue is in the measured margin
+     - margin bench
+   * - S1
+     - Moving the range down meets the slow end of the NMOS pair, which
+       leaves 1s undecided within the sae window at the lowest taps at ss
+     - serious
+     - lvt input pair and lift plates; the amplifier decides correctly at
+       taps 14 to 35 at every corner, within 1 ns from tap 17 up at ss
+     - sa block bench at the end taps at ss and ff
+   * - S2
+     - A tenth of a string segment is shorter than one res_high_po head,
+       so fine guard taps cannot be cut from the first cut's segments
+     - serious
+     - not built yet: segments of wide equal pieces, or a second string
+     - pending (guard_constant)
+   * - S3
+     - The CI minutes do not add up without a budget for every bench
+     - serious
+     - retention from spaced reads in one transient per polarity, the trim
+       run reused as the margin run at tt, the longest benches first
+     - the README's table of core-minutes per bench and the CI wall time
+   * - S4
+     - The guard drifts inside each supply range, and range 0 is never
+       checked
+     - minor
+     - not built yet: the guard within 2.75 mV of 50 mV over each range,
+       checked by the hr_ref and logic benches
+     - pending (guard_constant, logic_bench)

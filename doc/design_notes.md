@@ -50,4 +50,59 @@ tools/kit.py on the schematic, unless an entry names another run.
 | # | Failure | Cause | Fix |
 |---|---|---|---|
 | 5.1 | rw at ss read two all-0 words (rows 0 and 6) as all-1, 32 bits wrong, with rbl 0.29 V above vref at the sae crossing | with code 8 vref sat at 1.22 V and a stored-0 rbl at 1.45 to 1.6 V, so both input devices ran far above threshold and pulled dia and dib down together (within 20 mV); the decision was left to the cross-coupled pair, which resolved against the data in those two reads | the untrimmed code of the decks moved to 0 (tap 19, 0.53 of vdd), which every margin sample also picked at the tester condition; rw then passes at ss, and access at ss moved from 5.65 to 7.04 ns |
-| 5.2 | The replica trips late, so rbl swings nearly rail to rail and the trim clamps at code 0 | the detector trips one PMOS threshold below vdd, after about 1 V of replica swing at ss | open: a detector with a set swing, then the trim range moved down to the window centre |
+| 5.2 | The replica trips late, so rbl swings nearly rail to rail and the trim clamps at code 0 | the detector trips one PMOS threshold below vdd, after about 1 V of replica swing at ss, and its storage gate sat 0.13 V under a written 1 | the replica now stands for the 3.5-sigma fresh cell (8.1) and the trim range moved down to taps 14 to 31 (8.4) |
+
+## 6 Drawn array
+
+Figures in this section come from `signoff run signoff/hr_array.toml` and
+`signoff extract` on the layout that layout/hr_array.py draws.
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| 6.1 | A 5 um cell pitch could not hold the storage node's met3 landing | the kit keeps any other met3 1.34 um from capm, and each storage node needs its own met3 island to reach the plate through via3 and met4 | the island sits in a 3.1 um band beside each plate, so the cell is 6.2 x 4.0 um (24.8 um2) and the array 120.2 x 72.25 um (8684.5 um2) |
+| 6.2 | Magic refused the via1 enclosure of a bitline landing | the pad was 0.075 um short of the 0.085 um needed on two adjacent sides | pad made 0.32 um tall |
+| 6.3 | Vias tying the dummy bitlines to vss broke the line-end rule | placed too close to the line end | moved up by 0.02 um |
+| 6.4 | Tap strip contact enclosure | the strip was too narrow for the 0.12 um enclosure of its contacts | strip widened to 0.42 um |
+| 6.5 | Diffusion farther than 15 um from a tap in Magic's rules | a tap strap only at the array sides | every cell carries its own substrate tap under the vss rail |
+| 6.6 | Junction area of the read-stack mid node twice the drawn one | the schematic gave 0.58 um2 on each side of the uncontacted mid node, which is drawn as a 0.28 um strip | hr_cell now carries the drawn 0.28 um2 and 2.28 um on that side |
+| 6.7 | Every array-bench measure failed with "vector vdd is not available" | v(vdd) was not saved | added to the bench's saves |
+
+Extracted wire loads against the first cut's estimates: rbl 20.9 fF (20.0),
+wbl 19.8 fF (20.0), rwl 25.4 fF (21.25), wwl 23.5 fF (21.25), vrep 41.5 fF,
+and 1.74 fF of wiring on each storage node, of which 0.15 fF couples to wbl
+and 0.20 fF to wwl.
+
+## 7 Retention measure
+
+Retention is taken from one transient per stored polarity: the critical row
+is written once and then read at 63 hold times, four to an octave from 1 us
+to 55 ms, with the clock stopped in between. The crossing of the 50 mV
+margin is interpolated linearly in time between the last read that held and
+the first that failed. It was checked once against the first cut's
+bisection (a run per hold time, 24 runs), both on the first-cut netlist at
+ff with `signoff sim` outside CI: 22429 us from the spaced reads against
+22510 us from the bisection (0.36% apart), and a gmin shift of 1.86%
+against 1.77%. The stored-1 margin stays near 1.03 V up to about 8 ms and
+then falls through 0 V within one octave, so the spacing, not the
+interpolation, bounds the error.
+
+## 8 Sense path over its range
+
+Figures in this section come from `signoff sim` runs of the block benches
+and of the whole-macro decks on the extracted array, unless an entry names
+the schematic.
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| 8.1 | The replica stood for a decayed cell, not the weakest fresh one | vrep came from one diode-connected write device over 71 kOhm, 0.13 V under a written 1 | a Monte Carlo run of the read stack (300 draws at ss, 0.90 V stored) gave 47.0 uA with 11.1% sigma, so the 3.5-sigma cell carries 28.7 uA, as a nominal cell does at 42 mV less; four diode copies over 100 kOhm now hold vrep 46 mV (ss) to 58 mV (ff) under the written level |
+| 8.2 | An amplifier pulled about 1.5 times more voltage off rbl than off the shared vref, and read everything as 1 with rbl 16 mV above vref at tap 27 at ss (block bench) | the kick of the input pair landed on two unequal capacitances | the inputs are sampled onto two equal 19 fF plates and the switches open on the rising sae, one gate before the tail turns on, so the kick stays inside the amplifier |
+| 8.3 | After sampling, tap 15 at ss took 3.5 ns to decide | the floating gates followed their sources down as the tail turned on | the 19 fF plates and 2 fF lift plates from the amplifier's own clock; lvt input pair W 8 L 0.25 |
+| 8.4 | Decisions inverted at the top taps | a fast drain fall pulled the gate on its own side down through Cgd, and dia pulled outp down through a W 2 L 0.15 cross-coupled NMOS | cross plates of about 4 fF from each gate to the opposite drain, cross-coupled NMOS W 1 L 0.3 |
+| 8.5 | Sample switches of 50 kOhm at 0.62 of vdd at ss | pfet_01v8 at a small overdrive | pfet_01v8_lvt (L 0.35 is its shortest) |
+| 8.6 | Every stored 1 of a read at ss was read as 0 on the whole macro, with rbl at 0.7 V against a 1.04 V reference at sae (access deck, ss, code 8) | the sample switches (W 1, up to 15 kOhm) lagged the falling bitline by about 0.45 V, which the block bench did not see because it held rbl static | switches widened to W 4, and the detector of 8.7 lets every nominal 1 reach its floor before the sample, so the lag no longer decides a read |
+| 8.7 | The window at ss lay far above the window at the tester condition, so a die trimmed at 1.80 V and 27 C read its 1s wrong at ss | the coupled detector tripped after about 0.1 V of replica swing, and the fixed gate delays to sae let the bitlines fall 0.89 of vdd at tt but only 0.47 at ss | the detector is a plain 2:1 inverter whose threshold is a share of vdd, so the replica has fallen to 0.34 (ss), 0.16 (tt) and 0.08 (ff) of vdd at sae and every nominal 1 is near 0 V; access at ss is 5.71 ns |
+| 8.8 | The data bitlines were slower than the replica once the amplifier sampled its input | the 19 fF sample plate and the 2 um2 gate behind the switch load every rbl but not rbl_rep | a copy of hr_sa held in sample (sae on vss) sits on rbl_rep |
+| 8.9 | The trim run at code 8 misread up to 207 bits at the tester condition (8.6) and was refused | a trim picked from a run that misread would hide the misread | the trim rejects such a run, tries the code it picked once more, and fails unless that run reads every bit right |
+| 8.10 | A lvt PMOS detector with a 1 um2 sink crossed half supply only after 0.75 to 1.08 V of replica swing in a read, although its DC trip was 0.41 V at tt | it sat near threshold while rbl_rep fell at 3 to 5 V/ns, and its gate-drain capacitance pulled the node down | replaced by the inverter of 8.7 |
+| 8.11 | rw at ss read the stored 0s of some words as 1 (31 bits), and a margin sample at ss misread 18 bits, while the amplifier alone decided the same 0.58 V input correctly | a numerical fault, not the circuit: with device bypass on, the latch resolved between two 1 ns steps against its input; the same read with bypass off, or with a 0.1 ns maximum step, read every bit right | device bypass is off in every configuration (option klu alone) |
+
