@@ -71,8 +71,7 @@ yet name the pending item that holds them.
    * - R7
      - tap[4:0] cannot reach taps 32 to 35
      - minor
-     - tap[4:0] carries the tap minus the lowest guard tap; code c selects
-       the tap one above it plus c (taps 15 to 30 since W2)
+     - tap[4:0] carries the tap minus 18; code c selects tap 19 + c
      - hr_ref block bench (every code), margin bench prints trim_code
    * - R8
      - No reset, so Icarus outputs start unknown
@@ -108,34 +107,40 @@ yet name the pending item that holds them.
        280 mV (ff) while the shared vref moves 40 to 80 mV, so two all-0
        words read as all-1 with 0.29 V of input at code 8 at ss
      - serious
-     - inputs sampled onto two equal plates that open on sae before the
-       tail turns on; lvt input pair; the decks run at the centre code 8;
-       the margin bench counts read errors and a misread cell counts with
-       no margin
-     - sa block bench at the lowest, middle and highest taps at every
-       corner; rw at every corner at code 8; margin bench (read_errors)
+     - not in the macro yet: the candidate in doc/candidate samples both
+       inputs onto equal plates before the tail turns on, which keeps the
+       kick off rbl and vref, but its latch race for a stored 0 at a high
+       common mode is still close (design notes 8.11); the margin bench
+       now counts read errors and a misread cell counts with no margin;
+       the decks stay at code 0
+     - sa block bench with real rbl and vref loads at the lowest, middle
+       and highest taps at every corner; margin bench (read_errors);
+       pending (sense_range)
    * - W2
      - The replica needs 6 ns to trip at ss while a fresh 1 falls in 2 ns,
        so access is 7.04 ns and every trim lands on code 0
      - serious
-     - replica storage gates 46 to 58 mV under a written 1 (the 3.5-sigma
-       fresh cell), an inverter detector with its threshold at a share of
-       vdd, and the range moved to taps 15 to 30
-     - access bench at ss; margin bench prints every sample's trim code
+     - not in the macro yet: the candidate replica stands for the
+       3.5-sigma fresh cell, with an inverter detector whose threshold is
+       a share of vdd and the range at taps 15 to 30 (trims on codes 4 to
+       8, access 5.71 ns at ss), and waits for the amplifier
+     - access bench at ss; margin bench prints every sample's trim code;
+       pending (replica_trim)
    * - W3
      - Park settling of 10 to 15 ns at ss and about 15 mV of vref residue
        after each sense at ff
      - minor
-     - none needed for function; the amplifier samples vref at each sense,
-       so the residue is in the measured margin
+     - none needed for function; the margin bench probes vref at each
+       decision, so the residue is in the measured margin
      - margin bench
    * - S1
      - Moving the range down meets the slow end of the NMOS pair, which
        leaves 1s undecided within the sae window at the lowest taps at ss
      - serious
-     - lvt input pair and lift plates; the amplifier decides correctly at
-       taps 14 to 35 at every corner, within 1 ns from tap 17 up at ss
-     - sa block bench at the end taps at ss and ff
+     - not in the macro yet: the candidate amplifier (lvt pair and lift
+       plates) decides correctly at taps 14 to 35 at every corner, within
+       1 ns from tap 17 up at ss
+     - sa block bench at the end taps at ss and ff; pending (sense_range)
    * - S2
      - A tenth of a string segment is shorter than one res_high_po head,
        so fine guard taps cannot be cut from the first cut's segments
@@ -146,7 +151,8 @@ yet name the pending item that holds them.
      - The CI minutes do not add up without a budget for every bench
      - serious
      - retention from spaced reads in one transient per polarity, the trim
-       run reused as the margin run at tt, the longest benches first
+       run reused as the margin run at tt, the longest benches first; the
+       aim is not met yet (pending ci_time)
      - the README's table of core-minutes per bench and the CI wall time
    * - S4
      - The guard drifts inside each supply range, and range 0 is never

@@ -50,7 +50,7 @@ tools/kit.py on the schematic, unless an entry names another run.
 | # | Failure | Cause | Fix |
 |---|---|---|---|
 | 5.1 | rw at ss read two all-0 words (rows 0 and 6) as all-1, 32 bits wrong, with rbl 0.29 V above vref at the sae crossing | with code 8 vref sat at 1.22 V and a stored-0 rbl at 1.45 to 1.6 V, so both input devices ran far above threshold and pulled dia and dib down together (within 20 mV); the decision was left to the cross-coupled pair, which resolved against the data in those two reads | the untrimmed code of the decks moved to 0 (tap 19, 0.53 of vdd), which every margin sample also picked at the tester condition; rw then passes at ss, and access at ss moved from 5.65 to 7.04 ns |
-| 5.2 | The replica trips late, so rbl swings nearly rail to rail and the trim clamps at code 0 | the detector trips one PMOS threshold below vdd, after about 1 V of replica swing at ss, and its storage gate sat 0.13 V under a written 1 | the replica now stands for the 3.5-sigma fresh cell (8.1) and the trim range moved down to taps 14 to 31 (8.4) |
+| 5.2 | The replica trips late, so rbl swings nearly rail to rail and the trim clamps at code 0 | the detector trips one PMOS threshold below vdd, after about 1 V of replica swing at ss, and its storage gate sat 0.13 V under a written 1 | open in the macro; the candidate replica stands for the 3.5-sigma fresh cell (8.1) with an inverter detector (8.7) |
 
 ## 6 Drawn array
 
@@ -86,11 +86,13 @@ against 1.77%. The stored-1 margin stays near 1.03 V up to about 8 ms and
 then falls through 0 V within one octave, so the spacing, not the
 interpolation, bounds the error.
 
-## 8 Sense path over its range
+## 8 Candidate sense path
 
-Figures in this section come from `signoff sim` runs of the block benches
-and of the whole-macro decks on the extracted array, unless an entry names
-the schematic.
+The entries below were met while building the candidate sense path in
+doc/candidate, which is not yet in the macro. Figures come from
+`signoff sim` runs of the block benches and of the whole-macro decks on
+the extracted array, with the candidate files in place of their spice/
+counterparts.
 
 | # | Failure | Cause | Fix |
 |---|---|---|---|
@@ -104,5 +106,23 @@ the schematic.
 | 8.8 | The data bitlines were slower than the replica once the amplifier sampled its input | the 19 fF sample plate and the 2 um2 gate behind the switch load every rbl but not rbl_rep | a copy of hr_sa held in sample (sae on vss) sits on rbl_rep |
 | 8.9 | The trim run at code 8 misread up to 207 bits at the tester condition (8.6) and was refused | a trim picked from a run that misread would hide the misread | the trim rejects such a run, tries the code it picked once more, and fails unless that run reads every bit right |
 | 8.10 | A lvt PMOS detector with a 1 um2 sink crossed half supply only after 0.75 to 1.08 V of replica swing in a read, although its DC trip was 0.41 V at tt | it sat near threshold while rbl_rep fell at 3 to 5 V/ns, and its gate-drain capacitance pulled the node down | replaced by the inverter of 8.7 |
-| 8.11 | rw at ss read the stored 0s of some words as 1 (31 bits), and a margin sample at ss misread 18 bits, while the amplifier alone decided the same 0.58 V input correctly | a numerical fault, not the circuit: with device bypass on, the latch resolved between two 1 ns steps against its input; the same read with bypass off, or with a 0.1 ns maximum step, read every bit right | device bypass is off in every configuration (option klu alone) |
+| 8.11 | rw at ss read the stored 0s of some words as 1 (31 bits with device bypass, 63 bits without it), and a margin sample at ss misread 18 bits, while the amplifier alone decided the same 0.58 V input correctly | as the drain of the stronger input device falls, it pulls outp down by about 0.3 V through the gate-source capacitance of the cross-coupled NMOS, so the latch race of a stored 0 at a high input common mode is close; with 1 ns steps the simulated race went either way, and with a 0.1 ns maximum step it resolved right | open: the candidate stays out of the macro until the race is wide enough to be decided at the benches' own step control |
 
+
+## 9 CI time
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| 9.1 | The clean-clone CI run of 95aaa6a took 4118 s on 8 cores, above the 45-minute aim | 469 core-minutes of ngspice runs at about 5.6 s per whole-macro cycle on a loaded core; the margin row alone takes 277 (45 runs of 66 cycles) | open (ci_time); retention now takes four runs instead of 25 and the trim run serves as the margin run at tt |
+| 9.2 | The five testmode runs (21 minutes each) started last and formed the tail of the run | listing testmode second among the benches did not change the order in which signoff starts them | open (ci_time) |
+| 9.3 | The block benches printed nothing in the CI run | `signoff run` runs only the benches that a row uses | they run through `signoff sim` and make crossings |
+
+## 10 Corner crossings
+
+doc/crossings.md holds the shortest bench of every block at the crossings
+of the specification's ranges, from `make crossings` on the macro of the
+CI run in the README. 83 of 84 conditions were met.
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| 10.1 | Access of 8.08 ns with ss devices at 1.62 V, 0 C and res and cap low, against 8 ns | not analysed in simulation yet; the likely cause is vrep, a diode over a res_high_po, which falls when a low resistor draws more current, so the replica (already the slowest part of a read) trips later | open and listed (crossing_access_low_passives); the candidate replica trips after a set share of vdd and gave 5.71 ns at ss |
