@@ -106,7 +106,7 @@ counterparts.
 | 8.8 | The data bitlines were slower than the replica once the amplifier sampled its input | the 19 fF sample plate and the 2 um2 gate behind the switch load every rbl but not rbl_rep | a copy of hr_sa held in sample (sae on vss) sits on rbl_rep |
 | 8.9 | The trim run at code 8 misread up to 207 bits at the tester condition (8.6) and was refused | a trim picked from a run that misread would hide the misread | the trim rejects such a run, tries the code it picked once more, and fails unless that run reads every bit right |
 | 8.10 | A lvt PMOS detector with a 1 um2 sink crossed half supply only after 0.75 to 1.08 V of replica swing in a read, although its DC trip was 0.41 V at tt | it sat near threshold while rbl_rep fell at 3 to 5 V/ns, and its gate-drain capacitance pulled the node down | replaced by the inverter of 8.7 |
-| 8.11 | rw at ss read the stored 0s of some words as 1 (31 bits with device bypass, 63 bits without it), and a margin sample at ss misread 18 bits, while the amplifier alone decided the same 0.58 V input correctly | as the drain of the stronger input device falls, it pulls outp down by about 0.3 V through the gate-source capacitance of the cross-coupled NMOS, so the latch race of a stored 0 at a high input common mode is close; with 1 ns steps the simulated race went either way, and with a 0.1 ns maximum step it resolved right | open: the candidate stays out of the macro until the race is wide enough to be decided at the benches' own step control. Sixteen candidate amplifiers alone, with their rbl held at 0 V or vdd through 20 kOhm and vref at 0.64 of vdd, decided every bit right at all five corners with 1 ns steps, with sae from a source and with sae sharpened inside the circuit, so the floating precharged bitline of the macro is the difference still to be reproduced |
+| 8.11 | rw at ss read the stored 0s of some words as 1 (31 bits with device bypass, 63 bits without it), and a margin sample at ss misread 18 bits, while the amplifier alone decided the same 0.58 V input correctly | as the drain of the stronger input device falls, it pulls outp down by about 0.3 V through the gate-source capacitance of the cross-coupled NMOS, so the latch race of a stored 0 at a high input common mode is close; with 1 ns steps the simulated race went either way, and with a 0.1 ns maximum step it resolved right | open: the candidate stays out of the macro until the race is wide enough to be decided at the benches' own step control. Sixteen candidate amplifiers alone, with their rbl held at 0 V or vdd through 20 kOhm and vref at 0.64 of vdd, decided every bit right at all five corners with 1 ns steps, with sae from a source and with sae sharpened inside the circuit, and so did sixteen with floating precharged bitlines read through a W 2 read stack; the macro failure is not reproduced outside the macro yet |
 
 
 ## 9 CI time
