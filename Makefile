@@ -63,6 +63,7 @@ crossings: rtl layout
 mismatch: rtl layout
 	signoff sim -j $(CORES) --samples 30 --corner ss,ff --out build/mismatch \
 		$(CONFIG) margin | tee build/mismatch.log
+	$(PYTHON) benches/mismatch_table.py build/mismatch
 
 clean:
 	rm -rf build
