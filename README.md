@@ -66,7 +66,10 @@ broken replica contact fails LVS.
 The shortest bench of every block was also run once at the crossings of
 the specification's ranges (`make crossings`, doc/crossings.md). Of its 84
 conditions, one was missed: access is 8.08 ns with ss devices at 1.62 V and
-0 C when res and cap are low, which stands in signoff/pending.
+0 C when res and cap are low, which stands in signoff/pending. The ss half
+of the 30-sample margin sweep (doc/mismatch.md) met the row in 24 samples.
+Samples 8 and 12 misread stored 1s and in samples 6, 9, 16 and 25 sae never
+rose, so the first cut's sense path does not yet hold under mismatch at ss.
 
 ## 3 Layout
 

@@ -126,3 +126,14 @@ CI run in the README. 83 of 84 conditions were met.
 | # | Failure | Cause | Fix |
 |---|---|---|---|
 | 10.1 | Access of 8.08 ns with ss devices at 1.62 V, 0 C and res and cap low, against 8 ns | not analysed in simulation yet; the likely cause is vrep, a diode over a res_high_po, which falls when a low resistor draws more current, so the replica (already the slowest part of a read) trips later | open and listed (crossing_access_low_passives); the candidate replica trips after a set share of vdd and gave 5.71 ns at ss |
+
+## 11 Margin under mismatch
+
+doc/mismatch.md holds the ss half of the seeded margin sweep (samples 1 to
+30, of which samples 1 to 5 are those of the CI row), run outside CI on the
+macro of the CI run in the README. 24 of the 30 samples met the row.
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| 11.1 | Samples 8 and 12 at ss misread stored 1s (2 and 6 bits) at the trimmed code 0 | not analysed yet; their local codes of 7 show stored-1 bitlines far above the window of the other samples at the decision | open (mismatch_record) |
+| 11.2 | The margin runs of samples 6, 9, 16 and 25 at ss stopped because sae did not rise within 15 ns of a read | not analysed yet; sae rises only when rbl_rep reaches the detector's trip, so the likely cause is the first-cut replica, whose storage gates sit 0.13 V under a written 1 and which carries its own mismatch | open (replica_trim); the candidate replica of doc/candidate stands for the 3.5-sigma cell with a trip at a share of vdd |
