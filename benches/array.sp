@@ -138,18 +138,21 @@ XSA14 vdd rbl14 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 p
 XSA15 vdd rbl15 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * replica detector input, as in hr_timing
-XDP det rbl_rep vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDN det vdd vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDP det rbl_rep vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN det rbl_rep vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica storage level, as in hr_timing
-XVD vdd vdd vrep vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XVR vrep vss vss sky130_fd_pr__res_high_po w=0.35 l=70
+XVD0 vdd vdd vrep vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVD1 vdd vdd vrep vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVD2 vdd vdd vrep vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVD3 vdd vdd vrep vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVR  vrep vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 .save v(vdd) v(rwl15) v(rbl15) v(rbl14) v(rbl_rep) v(det)
 
 .control
 set num_threads=1
-tran 50p 16n
+tran 1n 16n
 
 * A failed measure keeps its old value, so each one starts at a flag value.
 let flag = 1e30

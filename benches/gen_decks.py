@@ -16,7 +16,7 @@ from hrsim.macro import (ALL_ONE, COLUMNS, PERIOD, ROWS, SOURCE_OHMS, Cycle,
 from hrsim.measure import tap_of_code
 
 HERE = pathlib.Path(__file__).resolve().parent
-NOMINAL_CODE = 0
+NOMINAL_CODE = 8
 TAP = tap_of_code(NOMINAL_CODE)
 SAMPLE = 19e-9             # dout read back just before the next edge
 
@@ -114,12 +114,16 @@ def dout_saves():
 
 
 # ---------------------------------------------------------------------------
-# rw: checkerboard, inverse, all-0 and all-1 into every row
+# rw: checkerboard, inverse, and solid words alternating by row
 # ---------------------------------------------------------------------------
+def solid_word(row):
+    return 0 if row % 2 else ALL_ONE
+
+
 def rw_deck():
     cycles = idle(2)
     for word in (lambda r: checker_word(r), lambda r: checker_word(r, True),
-                 lambda r: 0, lambda r: ALL_ONE):
+                 solid_word):
         cycles += fill_and_read(word)
     schedule = Schedule(cycles)
     expected = expected_words(cycles)

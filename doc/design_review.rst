@@ -107,25 +107,23 @@ yet name the pending item that holds them.
        280 mV (ff) while the shared vref moves 40 to 80 mV, so two all-0
        words read as all-1 with 0.29 V of input at code 8 at ss
      - serious
-     - not in the macro yet: the candidate in doc/candidate samples both
-       inputs onto equal plates before the tail turns on, which keeps the
-       kick off rbl and vref, but its latch race for a stored 0 at a high
-       common mode is still close (design notes 8.11); the margin bench
-       now counts read errors and a misread cell counts with no margin;
-       the decks stay at code 0
-     - sa block bench with real rbl and vref loads at the lowest, middle
-       and highest taps at every corner; margin bench (read_errors);
-       pending (sense_range)
+     - hr_sa samples both inputs onto equal plates before its tail turns
+       on, so the kick stays inside the amplifier. The close race seen in
+       the whole macro was a step-control effect (design notes 12.1), and
+       the benches now run with a 3 fC charge tolerance. The decks without
+       trim run at the centre code 8, and the margin bench counts a
+       misread cell with no margin
+     - sa block bench with real rbl and vref loads at taps 14, 23 and 31,
+       with solid words at vdd and at 0 V; rw at every corner; margin
+       bench (read_errors)
    * - W2
      - The replica needs 6 ns to trip at ss while a fresh 1 falls in 2 ns,
        so access is 7.04 ns and every trim lands on code 0
      - serious
-     - not in the macro yet: the candidate replica stands for the
-       3.5-sigma fresh cell, with an inverter detector whose threshold is
-       a share of vdd and the range at taps 15 to 30 (trims on codes 4 to
-       8, access 5.71 ns at ss), and waits for the amplifier
-     - access bench at ss; margin bench prints every sample's trim code;
-       pending (replica_trim)
+     - the replica stands for the 3.5-sigma fresh cell, with an inverter
+       detector whose threshold is a share of vdd, and the trim range is
+       taps 15 to 30
+     - access bench at ss; margin bench prints every sample's trim code
    * - W3
      - Park settling of 10 to 15 ns at ss and about 15 mV of vref residue
        after each sense at ff
@@ -137,10 +135,10 @@ yet name the pending item that holds them.
      - Moving the range down meets the slow end of the NMOS pair, which
        leaves 1s undecided within the sae window at the lowest taps at ss
      - serious
-     - not in the macro yet: the candidate amplifier (lvt pair and lift
-       plates) decides correctly at taps 14 to 35 at every corner, within
-       1 ns from tap 17 up at ss
-     - sa block bench at the end taps at ss and ff; pending (sense_range)
+     - lvt input pair and lift plates; the amplifier decides every input
+       of 25 mV or more at taps 14, 23 and 31 at ss and ff, within
+       2.9 ns at tap 14 at ss and 0.9 ns elsewhere
+     - sa block bench at the end taps and the middle at every corner
    * - S2
      - A tenth of a string segment is shorter than one res_high_po head,
        so fine guard taps cannot be cut from the first cut's segments

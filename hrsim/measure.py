@@ -6,7 +6,7 @@ import math
 from .waves import WaveError, crossing, value_at
 
 TAPS = 36
-LOWEST_TAP = 18
+LOWEST_TAP = 14
 FIRST_TRIM_TAP = LOWEST_TAP + 1
 CODES = 16
 SAMPLE = 19e-9             # dout is read 1 ns before the next rising edge

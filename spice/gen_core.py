@@ -62,6 +62,12 @@ def netlist():
     out += ["", "* sense amplifiers"]
     for c in range(COLUMNS):
         out.append(f"Xsa{c:<2} rbl{c:<2} vref sae dout{c:<2} vdd vss hr_sa")
+    out += [
+        "",
+        "* The replica bitline carries an amplifier held in sample, so it sees",
+        "* the same plate and switch load as a data bitline until sae rises.",
+        "Xsa_rep rbl_rep vref vss dout_rep vdd vss hr_sa",
+    ]
     out += ["", ".ends hr_core", ""]
     return "\n".join(out)
 

@@ -50,7 +50,7 @@ XP tap sel_n vref vdd sky130_fd_pr__pfet_01v8     l=0.15 w=4 nf=1 ad=1.16 as=1.1
 
 * string, 36 segments of 1.11 kOhm at 325 Ohm/sq, 45 uA at 1.8 V
 * The string is 40 kOhm rather than 90 kOhm because a full-range step
-* from tap 35 to tap 19 must settle to 2 mV within 100 ns at ss.
+* from tap 31 to tap 15 must settle to 2 mV within 100 ns at ss.
 XR0  s1   vss  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
 XR1  s2   s1   vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
 XR2  s3   s2   vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
@@ -105,30 +105,34 @@ XPhi1 tap2_n  tap3    hi1 vdd vss hr_ref_nor2
 XPhi2 tap2    tap3_n  hi2 vdd vss hr_ref_nor2
 XPhi3 tap2_n  tap3_n  hi3 vdd vss hr_ref_nor2
 
-* taps 18 to 33
-XD18 tap4_n lo0 hi0 sel18_n vdd vss hr_ref_nand3
-XD19 tap4_n lo1 hi0 sel19_n vdd vss hr_ref_nand3
-XD20 tap4_n lo2 hi0 sel20_n vdd vss hr_ref_nand3
-XD21 tap4_n lo3 hi0 sel21_n vdd vss hr_ref_nand3
-XD22 tap4_n lo0 hi1 sel22_n vdd vss hr_ref_nand3
-XD23 tap4_n lo1 hi1 sel23_n vdd vss hr_ref_nand3
-XD24 tap4_n lo2 hi1 sel24_n vdd vss hr_ref_nand3
-XD25 tap4_n lo3 hi1 sel25_n vdd vss hr_ref_nand3
-XD26 tap4_n lo0 hi2 sel26_n vdd vss hr_ref_nand3
-XD27 tap4_n lo1 hi2 sel27_n vdd vss hr_ref_nand3
-XD28 tap4_n lo2 hi2 sel28_n vdd vss hr_ref_nand3
-XD29 tap4_n lo3 hi2 sel29_n vdd vss hr_ref_nand3
-XD30 tap4_n lo0 hi3 sel30_n vdd vss hr_ref_nand3
-XD31 tap4_n lo1 hi3 sel31_n vdd vss hr_ref_nand3
-XD32 tap4_n lo2 hi3 sel32_n vdd vss hr_ref_nand3
-XD33 tap4_n lo3 hi3 sel33_n vdd vss hr_ref_nand3
+* taps 14 to 29
+XD14 tap4_n lo0 hi0 sel14_n vdd vss hr_ref_nand3
+XD15 tap4_n lo1 hi0 sel15_n vdd vss hr_ref_nand3
+XD16 tap4_n lo2 hi0 sel16_n vdd vss hr_ref_nand3
+XD17 tap4_n lo3 hi0 sel17_n vdd vss hr_ref_nand3
+XD18 tap4_n lo0 hi1 sel18_n vdd vss hr_ref_nand3
+XD19 tap4_n lo1 hi1 sel19_n vdd vss hr_ref_nand3
+XD20 tap4_n lo2 hi1 sel20_n vdd vss hr_ref_nand3
+XD21 tap4_n lo3 hi1 sel21_n vdd vss hr_ref_nand3
+XD22 tap4_n lo0 hi2 sel22_n vdd vss hr_ref_nand3
+XD23 tap4_n lo1 hi2 sel23_n vdd vss hr_ref_nand3
+XD24 tap4_n lo2 hi2 sel24_n vdd vss hr_ref_nand3
+XD25 tap4_n lo3 hi2 sel25_n vdd vss hr_ref_nand3
+XD26 tap4_n lo0 hi3 sel26_n vdd vss hr_ref_nand3
+XD27 tap4_n lo1 hi3 sel27_n vdd vss hr_ref_nand3
+XD28 tap4_n lo2 hi3 sel28_n vdd vss hr_ref_nand3
+XD29 tap4_n lo3 hi3 sel29_n vdd vss hr_ref_nand3
 
-* taps 34 and 35, codes 18 to 31 clamp to tap 35
-XD34 tap4 lo0 hi0 sel34_n vdd vss hr_ref_nand3
+* taps 30 and 31, tap[4:0] of 18 to 31 clamps to tap 31
+XD30 tap4 lo0 hi0 sel30_n vdd vss hr_ref_nand3
 XZ   lo0 hi0 low_zero vdd vss hr_ref_nand2
-XD35 tap4 low_zero sel35_n vdd vss hr_ref_nand2
+XD31 tap4 low_zero sel31_n vdd vss hr_ref_nand2
 
 * select drivers
+XS14 sel14_n sel14 vdd vss hr_ref_inv
+XS15 sel15_n sel15 vdd vss hr_ref_inv
+XS16 sel16_n sel16 vdd vss hr_ref_inv
+XS17 sel17_n sel17 vdd vss hr_ref_inv
 XS18 sel18_n sel18 vdd vss hr_ref_inv
 XS19 sel19_n sel19 vdd vss hr_ref_inv
 XS20 sel20_n sel20 vdd vss hr_ref_inv
@@ -143,12 +147,12 @@ XS28 sel28_n sel28 vdd vss hr_ref_inv
 XS29 sel29_n sel29 vdd vss hr_ref_inv
 XS30 sel30_n sel30 vdd vss hr_ref_inv
 XS31 sel31_n sel31 vdd vss hr_ref_inv
-XS32 sel32_n sel32 vdd vss hr_ref_inv
-XS33 sel33_n sel33 vdd vss hr_ref_inv
-XS34 sel34_n sel34 vdd vss hr_ref_inv
-XS35 sel35_n sel35 vdd vss hr_ref_inv
 
 * tap switches
+XT14 s14 vref sel14 sel14_n vdd vss hr_ref_tg
+XT15 s15 vref sel15 sel15_n vdd vss hr_ref_tg
+XT16 s16 vref sel16 sel16_n vdd vss hr_ref_tg
+XT17 s17 vref sel17 sel17_n vdd vss hr_ref_tg
 XT18 s18 vref sel18 sel18_n vdd vss hr_ref_tg
 XT19 s19 vref sel19 sel19_n vdd vss hr_ref_tg
 XT20 s20 vref sel20 sel20_n vdd vss hr_ref_tg
@@ -163,10 +167,6 @@ XT28 s28 vref sel28 sel28_n vdd vss hr_ref_tg
 XT29 s29 vref sel29 sel29_n vdd vss hr_ref_tg
 XT30 s30 vref sel30 sel30_n vdd vss hr_ref_tg
 XT31 s31 vref sel31 sel31_n vdd vss hr_ref_tg
-XT32 s32 vref sel32 sel32_n vdd vss hr_ref_tg
-XT33 s33 vref sel33 sel33_n vdd vss hr_ref_tg
-XT34 s34 vref sel34 sel34_n vdd vss hr_ref_tg
-XT35 s35 vref sel35 sel35_n vdd vss hr_ref_tg
 
 * vref plate, about 16 read bitlines (0.58 to 0.72 pF over the cap corners)
 XC vref vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.58 to 0.72 pF over the cap corners, about 16 bitlines (R1)

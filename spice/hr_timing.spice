@@ -36,6 +36,19 @@ XNA y a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1
 XNB y b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as XNA
 .ends hr_timing_nor2
 
+* sense-enable pair, sized for the rising edge of sae
+.subckt hr_timing_nor2fast a b y vdd vss
+XPA pm a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only the slow end of sae rides on the stack
+XPB y b pm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XPA
+XNA y a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls sae_n down as det rises
+XNB y b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XNA
+.ends hr_timing_nor2fast
+
+.subckt hr_timing_inv10 a y vdd vss
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 16 amplifier tails and resets, about 160 fF
+XN y a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ falling edge is not timed
+.ends hr_timing_inv10
+
 * delay pair, long channels, about 1.5 ns at ss
 .subckt hr_timing_delay a y vdd vss
 XP1 m a vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 1, a pair gives about 1.5 ns at ss
@@ -67,10 +80,11 @@ XWR wr_n wr vdd vss hr_timing_inv1
 * replica precharge
 XPREP rbl_rep pre_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the data-column precharge
 
-* Detector, a wide PMOS against a long-channel sink. It trips about one PMOS
-* threshold below vdd (1.0 V of swing at ss) and draws current only in reads.
-XDP det rbl_rep vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um speeds the trip, input near one SA gate
-XDN det vdd vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink of a few uA sets the trip
+* Detector, a plain inverter on rbl_rep. Its threshold is a fixed share of
+* vdd, so the replica swing at the trip, and with it the bitline window, is
+* the same share of vdd at every corner and at the tester condition.
+XDP det rbl_rep vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2:1 P/N puts the threshold near half supply
+XDN det rbl_rep vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one fast NOR input and two buffer gates of load
 XDB1 det   det_n vdd vss hr_timing_inv1
 XDB2 det_n trip  vdd vss hr_timing_inv1
 
@@ -79,9 +93,10 @@ XDB2 det_n trip  vdd vss hr_timing_inv1
 XLA rd_n seen_n seen   vdd vss hr_timing_nor2
 XLB trip seen   seen_n vdd vss hr_timing_nor2
 
-* sense enable
-XSE1 seen  sae_n vdd vss hr_timing_inv2
-XSE2 sae_n sae   vdd vss hr_timing_inv6
+* Sense enable follows det through two stages. The latch keeps it high
+* once rbl_rep recharges and det falls.
+XSE1 det   seen  sae_n vdd vss hr_timing_nor2fast
+XSE2 sae_n sae   vdd vss hr_timing_inv10
 
 * read pulse, ends on the trip
 XRP0 rd_n   seen   rp     vdd vss hr_timing_nor2
@@ -124,9 +139,14 @@ XPK2 park_n park   vdd vss hr_timing_inv6
 * ---------------------------------------------------------------------------
 
 * A diode-connected copy of the write device sits one threshold below vdd,
-* as a written 1 does. Its 11 to 20 uA of bias puts vrep 0.09 V (sf) to
-* 0.18 V (ff) under the level a 3 ns write leaves on the storage node.
-XVD vdd vdd vrep vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same device as the cell write device
-XVR vrep vss vss sky130_fd_pr__res_high_po w=0.35 l=70 $ about 71 kOhm
+* as a written 1 does. Four copies at about 2 uA each put vrep 46 mV under
+* the level a write leaves at ss and 49 mV at sf. That is the gate-referred
+* loss of the 3.5-sigma cell, whose read current is 11% sigma at ss, so the
+* replica discharges as the weakest fresh 1 does.
+XVD0 vdd vdd vrep vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same device as the cell write device
+XVD1 vdd vdd vrep vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XVD0
+XVD2 vdd vdd vrep vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XVD0
+XVD3 vdd vdd vrep vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XVD0
+XVR  vrep vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kOhm
 
 .ends hr_timing

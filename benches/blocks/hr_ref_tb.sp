@@ -57,7 +57,7 @@ XL13 kick gate kick vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 p
 XL14 kick gate kick vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL15 kick gate kick vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-.save v(vref) v(vdd) i(vkick) v(xref.s18) v(xref.s19)
+.save v(vref) v(vdd) i(vkick) v(xref.s14) v(xref.s15)
 
 .control
 set num_threads=1
@@ -89,9 +89,9 @@ repeat 32
   alter vc3 dc = $&l3
   alter vc4 dc = $&l4
   op
-  let tap = $code + 18
+  let tap = $code + 14
   if $code > 17
-    let tap = 35
+    let tap = 31
   end
   let err = 1000*(v(vref) - tap/36*v(vdd))
   let seen = 36*v(vref)/v(vdd)
@@ -124,18 +124,18 @@ alter vc3 dc = 0
 alter vc4 dc = 0
 tran 0.5n 700n
 
-meas tran v19 avg v(vref) from=190n to=200n
-meas tran v35 avg v(vref) from=390n to=400n
-meas tran v19b avg v(vref) from=640n to=650n
-let dev_up = abs(v(vref) - v35) gt 0.002
-let dev_down = abs(v(vref) - v19b) gt 0.002
+meas tran vlow avg v(vref) from=190n to=200n
+meas tran vhigh avg v(vref) from=390n to=400n
+meas tran vlow2 avg v(vref) from=640n to=650n
+let dev_up = abs(v(vref) - vhigh) gt 0.002
+let dev_down = abs(v(vref) - vlow2) gt 0.002
 let in_up = (time gt 200n) * (time lt 400n)
 let in_down = (time gt 400n) * (time lt 650n)
 let last_up = vecmax(time * dev_up * in_up)
 let last_down = vecmax(time * dev_down * in_down)
 let settle_up_ns = 1e9*(last_up - 200n)
 let settle_down_ns = 1e9*(last_down - 400n)
-let step_mv = 1000*(v35 - v19)
+let step_mv = 1000*(vhigh - vlow)
 echo "step_mv = $&step_mv"
 echo "settle_up_ns = $&settle_up_ns"
 echo "settle_down_ns = $&settle_down_ns"
@@ -144,17 +144,17 @@ meas tran vmin min v(vref) from=650n to=670n
 meas tran v20 find v(vref) at=670n
 meas tran charge integ i(vkick) from=649n to=655n
 let kick_fc = 1e15*abs(charge)
-let sag_mv = 1000*(v19b - vmin)
-let left_mv = 1000*(v19b - v20)
+let sag_mv = 1000*(vlow2 - vmin)
+let left_mv = 1000*(vlow2 - v20)
 let sag80_mv = sag_mv*80/kick_fc
 echo "kick_fc = $&kick_fc"
 echo "kick_sag_mv = $&sag_mv"
 echo "kick_sag_80fc_mv = $&sag80_mv"
 echo "kick_left_20ns_mv = $&left_mv"
 
-meas tran g19 find v(xref.s19) at=640n
-meas tran g18 find v(xref.s18) at=640n
-let guard_mv = 1000*(g19 - g18)
+meas tran upper find v(xref.s15) at=640n
+meas tran lower find v(xref.s14) at=640n
+let guard_mv = 1000*(upper - lower)
 echo "guard_mv = $&guard_mv"
 .endc
 .end

@@ -104,26 +104,28 @@ Xsa  rbl vref sae dout vdd_sa vss hr_sa
 cdout dout vss 20f
 .ends hr_sa_tb_column
 
-* Column c sits at base + d(c) in cycles 0 and 2, with d from -45 to +75 mV
+* Column c sits at base + d(c) in cycles 0 and 2, with d from -75 to +75 mV
 * in 15 steps, and at base + d(15 - c) + step / 2 in cycle 1, so that the
-* two patterns interleave. The levels move while the switches are closed.
-.param step = {0.12 / 15}
-vl0  l0  0 pwl(0 {base - 0.045 +  0 * step} 19n {base - 0.045 +  0 * step} 19.1n {base - 0.045 + 15.5 * step} 39n {base - 0.045 + 15.5 * step} 39.1n {base - 0.045 +  0 * step})
-vl1  l1  0 pwl(0 {base - 0.045 +  1 * step} 19n {base - 0.045 +  1 * step} 19.1n {base - 0.045 + 14.5 * step} 39n {base - 0.045 + 14.5 * step} 39.1n {base - 0.045 +  1 * step})
-vl2  l2  0 pwl(0 {base - 0.045 +  2 * step} 19n {base - 0.045 +  2 * step} 19.1n {base - 0.045 + 13.5 * step} 39n {base - 0.045 + 13.5 * step} 39.1n {base - 0.045 +  2 * step})
-vl3  l3  0 pwl(0 {base - 0.045 +  3 * step} 19n {base - 0.045 +  3 * step} 19.1n {base - 0.045 + 12.5 * step} 39n {base - 0.045 + 12.5 * step} 39.1n {base - 0.045 +  3 * step})
-vl4  l4  0 pwl(0 {base - 0.045 +  4 * step} 19n {base - 0.045 +  4 * step} 19.1n {base - 0.045 + 11.5 * step} 39n {base - 0.045 + 11.5 * step} 39.1n {base - 0.045 +  4 * step})
-vl5  l5  0 pwl(0 {base - 0.045 +  5 * step} 19n {base - 0.045 +  5 * step} 19.1n {base - 0.045 + 10.5 * step} 39n {base - 0.045 + 10.5 * step} 39.1n {base - 0.045 +  5 * step})
-vl6  l6  0 pwl(0 {base - 0.045 +  6 * step} 19n {base - 0.045 +  6 * step} 19.1n {base - 0.045 +  9.5 * step} 39n {base - 0.045 +  9.5 * step} 39.1n {base - 0.045 +  6 * step})
-vl7  l7  0 pwl(0 {base - 0.045 +  7 * step} 19n {base - 0.045 +  7 * step} 19.1n {base - 0.045 +  8.5 * step} 39n {base - 0.045 +  8.5 * step} 39.1n {base - 0.045 +  7 * step})
-vl8  l8  0 pwl(0 {base - 0.045 +  8 * step} 19n {base - 0.045 +  8 * step} 19.1n {base - 0.045 +  7.5 * step} 39n {base - 0.045 +  7.5 * step} 39.1n {base - 0.045 +  8 * step})
-vl9  l9  0 pwl(0 {base - 0.045 +  9 * step} 19n {base - 0.045 +  9 * step} 19.1n {base - 0.045 +  6.5 * step} 39n {base - 0.045 +  6.5 * step} 39.1n {base - 0.045 +  9 * step})
-vl10 l10 0 pwl(0 {base - 0.045 + 10 * step} 19n {base - 0.045 + 10 * step} 19.1n {base - 0.045 +  5.5 * step} 39n {base - 0.045 +  5.5 * step} 39.1n {base - 0.045 + 10 * step})
-vl11 l11 0 pwl(0 {base - 0.045 + 11 * step} 19n {base - 0.045 + 11 * step} 19.1n {base - 0.045 +  4.5 * step} 39n {base - 0.045 +  4.5 * step} 39.1n {base - 0.045 + 11 * step})
-vl12 l12 0 pwl(0 {base - 0.045 + 12 * step} 19n {base - 0.045 + 12 * step} 19.1n {base - 0.045 +  3.5 * step} 39n {base - 0.045 +  3.5 * step} 39.1n {base - 0.045 + 12 * step})
-vl13 l13 0 pwl(0 {base - 0.045 + 13 * step} 19n {base - 0.045 + 13 * step} 19.1n {base - 0.045 +  2.5 * step} 39n {base - 0.045 +  2.5 * step} 39.1n {base - 0.045 + 13 * step})
-vl14 l14 0 pwl(0 {base - 0.045 + 14 * step} 19n {base - 0.045 + 14 * step} 19.1n {base - 0.045 +  1.5 * step} 39n {base - 0.045 +  1.5 * step} 39.1n {base - 0.045 + 14 * step})
-vl15 l15 0 pwl(0 {base - 0.045 + 15 * step} 19n {base - 0.045 + 15 * step} 19.1n {base - 0.045 +  0.5 * step} 39n {base - 0.045 +  0.5 * step} 39.1n {base - 0.045 + 15 * step})
+* two patterns interleave. Cycles 3 and 4 read solid words, every rbl at
+* vdd and then at 0 V, the largest input at the highest and the lowest
+* common mode. The levels move while the switches are closed.
+.param step = {0.15 / 15}
+vl0  l0  0 pwl(0 {base - 0.075 +  0 * step} 19n {base - 0.075 +  0 * step} 19.1n {base - 0.075 + 15.5 * step} 39n {base - 0.075 + 15.5 * step} 39.1n {base - 0.075 +  0 * step} 59n {base - 0.075 +  0 * step} 59.1n {vdd} 79n {vdd} 79.1n 0)
+vl1  l1  0 pwl(0 {base - 0.075 +  1 * step} 19n {base - 0.075 +  1 * step} 19.1n {base - 0.075 + 14.5 * step} 39n {base - 0.075 + 14.5 * step} 39.1n {base - 0.075 +  1 * step} 59n {base - 0.075 +  1 * step} 59.1n {vdd} 79n {vdd} 79.1n 0)
+vl2  l2  0 pwl(0 {base - 0.075 +  2 * step} 19n {base - 0.075 +  2 * step} 19.1n {base - 0.075 + 13.5 * step} 39n {base - 0.075 + 13.5 * step} 39.1n {base - 0.075 +  2 * step} 59n {base - 0.075 +  2 * step} 59.1n {vdd} 79n {vdd} 79.1n 0)
+vl3  l3  0 pwl(0 {base - 0.075 +  3 * step} 19n {base - 0.075 +  3 * step} 19.1n {base - 0.075 + 12.5 * step} 39n {base - 0.075 + 12.5 * step} 39.1n {base - 0.075 +  3 * step} 59n {base - 0.075 +  3 * step} 59.1n {vdd} 79n {vdd} 79.1n 0)
+vl4  l4  0 pwl(0 {base - 0.075 +  4 * step} 19n {base - 0.075 +  4 * step} 19.1n {base - 0.075 + 11.5 * step} 39n {base - 0.075 + 11.5 * step} 39.1n {base - 0.075 +  4 * step} 59n {base - 0.075 +  4 * step} 59.1n {vdd} 79n {vdd} 79.1n 0)
+vl5  l5  0 pwl(0 {base - 0.075 +  5 * step} 19n {base - 0.075 +  5 * step} 19.1n {base - 0.075 + 10.5 * step} 39n {base - 0.075 + 10.5 * step} 39.1n {base - 0.075 +  5 * step} 59n {base - 0.075 +  5 * step} 59.1n {vdd} 79n {vdd} 79.1n 0)
+vl6  l6  0 pwl(0 {base - 0.075 +  6 * step} 19n {base - 0.075 +  6 * step} 19.1n {base - 0.075 +  9.5 * step} 39n {base - 0.075 +  9.5 * step} 39.1n {base - 0.075 +  6 * step} 59n {base - 0.075 +  6 * step} 59.1n {vdd} 79n {vdd} 79.1n 0)
+vl7  l7  0 pwl(0 {base - 0.075 +  7 * step} 19n {base - 0.075 +  7 * step} 19.1n {base - 0.075 +  8.5 * step} 39n {base - 0.075 +  8.5 * step} 39.1n {base - 0.075 +  7 * step} 59n {base - 0.075 +  7 * step} 59.1n {vdd} 79n {vdd} 79.1n 0)
+vl8  l8  0 pwl(0 {base - 0.075 +  8 * step} 19n {base - 0.075 +  8 * step} 19.1n {base - 0.075 +  7.5 * step} 39n {base - 0.075 +  7.5 * step} 39.1n {base - 0.075 +  8 * step} 59n {base - 0.075 +  8 * step} 59.1n {vdd} 79n {vdd} 79.1n 0)
+vl9  l9  0 pwl(0 {base - 0.075 +  9 * step} 19n {base - 0.075 +  9 * step} 19.1n {base - 0.075 +  6.5 * step} 39n {base - 0.075 +  6.5 * step} 39.1n {base - 0.075 +  9 * step} 59n {base - 0.075 +  9 * step} 59.1n {vdd} 79n {vdd} 79.1n 0)
+vl10 l10 0 pwl(0 {base - 0.075 + 10 * step} 19n {base - 0.075 + 10 * step} 19.1n {base - 0.075 +  5.5 * step} 39n {base - 0.075 +  5.5 * step} 39.1n {base - 0.075 + 10 * step} 59n {base - 0.075 + 10 * step} 59.1n {vdd} 79n {vdd} 79.1n 0)
+vl11 l11 0 pwl(0 {base - 0.075 + 11 * step} 19n {base - 0.075 + 11 * step} 19.1n {base - 0.075 +  4.5 * step} 39n {base - 0.075 +  4.5 * step} 39.1n {base - 0.075 + 11 * step} 59n {base - 0.075 + 11 * step} 59.1n {vdd} 79n {vdd} 79.1n 0)
+vl12 l12 0 pwl(0 {base - 0.075 + 12 * step} 19n {base - 0.075 + 12 * step} 19.1n {base - 0.075 +  3.5 * step} 39n {base - 0.075 +  3.5 * step} 39.1n {base - 0.075 + 12 * step} 59n {base - 0.075 + 12 * step} 59.1n {vdd} 79n {vdd} 79.1n 0)
+vl13 l13 0 pwl(0 {base - 0.075 + 13 * step} 19n {base - 0.075 + 13 * step} 19.1n {base - 0.075 +  2.5 * step} 39n {base - 0.075 +  2.5 * step} 39.1n {base - 0.075 + 13 * step} 59n {base - 0.075 + 13 * step} 59.1n {vdd} 79n {vdd} 79.1n 0)
+vl14 l14 0 pwl(0 {base - 0.075 + 14 * step} 19n {base - 0.075 + 14 * step} 19.1n {base - 0.075 +  1.5 * step} 39n {base - 0.075 +  1.5 * step} 39.1n {base - 0.075 + 14 * step} 59n {base - 0.075 + 14 * step} 59.1n {vdd} 79n {vdd} 79.1n 0)
+vl15 l15 0 pwl(0 {base - 0.075 + 15 * step} 19n {base - 0.075 + 15 * step} 19.1n {base - 0.075 +  0.5 * step} 39n {base - 0.075 +  0.5 * step} 39.1n {base - 0.075 + 15 * step} 59n {base - 0.075 + 15 * step} 59.1n {vdd} 79n {vdd} 79.1n 0)
 
 Xcol0  rbl0  dout0  l0  lev lev_n wwl0 rwl0 sae vref vdd vdd_sa vss hr_sa_tb_column
 Xcol1  rbl1  dout1  l1  lev lev_n wwl0 rwl0 sae vref vdd vdd_sa vss hr_sa_tb_column
@@ -167,7 +169,7 @@ repeat 3
   set tap = "$&tap"
   alterparam base = $&level
   reset
-  tran 0.1n 60n
+  tran 0.1n 100n
   let missed = 0
   let half = 1e30
   let half = 0.5 * v(vdd)[0]
@@ -179,11 +181,11 @@ repeat 3
 
 * rbl minus vref of every column when sae crosses half supply, and dout
 * just before the next cycle
-  let sense = vector(3)
-  let input = vector(48)
-  let decision = vector(48)
+  let sense = vector(5)
+  let input = vector(80)
+  let decision = vector(80)
   let cycle = 0
-  repeat 3
+  repeat 5
     let from = 20e-9 * cycle
     let to = from + 20e-9
     let sample = from + 19.5e-9
@@ -209,10 +211,11 @@ repeat 3
 * Errors with 25 mV or more of input
 * ---------------------------------------------------------------------------
 
-* dout is 1 when rbl is below vref. Both signs must be tried in every cycle.
+* dout is 1 when rbl is below vref. Both signs must be tried in each of the
+* first three cycles, and every column of a solid word counts.
   let errors = 0
   let cycle = 0
-  repeat 3
+  repeat 5
     let above = 0
     let below = 0
     foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -223,7 +226,11 @@ repeat 3
         let below = below + (input[k] lt 0)
       end
     end
-    let missed = missed + (above eq 0) + (below eq 0)
+    if cycle lt 3
+      let missed = missed + (above eq 0) + (below eq 0)
+    else
+      let missed = missed + (above + below lt 16)
+    end
     let cycle = cycle + 1
   end
 

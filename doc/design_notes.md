@@ -50,7 +50,7 @@ tools/kit.py on the schematic, unless an entry names another run.
 | # | Failure | Cause | Fix |
 |---|---|---|---|
 | 5.1 | rw at ss read two all-0 words (rows 0 and 6) as all-1, 32 bits wrong, with rbl 0.29 V above vref at the sae crossing | with code 8 vref sat at 1.22 V and a stored-0 rbl at 1.45 to 1.6 V, so both input devices ran far above threshold and pulled dia and dib down together (within 20 mV); the decision was left to the cross-coupled pair, which resolved against the data in those two reads | the untrimmed code of the decks moved to 0 (tap 19, 0.53 of vdd), which every margin sample also picked at the tester condition; rw then passes at ss, and access at ss moved from 5.65 to 7.04 ns |
-| 5.2 | The replica trips late, so rbl swings nearly rail to rail and the trim clamps at code 0 | the detector trips one PMOS threshold below vdd, after about 1 V of replica swing at ss, and its storage gate sat 0.13 V under a written 1 | open in the macro; the candidate replica stands for the 3.5-sigma fresh cell (8.1) with an inverter detector (8.7) |
+| 5.2 | The replica trips late, so rbl swings nearly rail to rail and the trim clamps at code 0 | the detector trips one PMOS threshold below vdd, after about 1 V of replica swing at ss, and its storage gate sat 0.13 V under a written 1 | the replica now stands for the 3.5-sigma fresh cell (8.1) with an inverter detector (8.7) |
 
 ## 6 Drawn array
 
@@ -88,11 +88,11 @@ interpolation, bounds the error.
 
 ## 8 Candidate sense path
 
-The entries below were met while building the candidate sense path in
-doc/candidate, which is not yet in the macro. Figures come from
-`signoff sim` runs of the block benches and of the whole-macro decks on
-the extracted array, with the candidate files in place of their spice/
-counterparts.
+The entries below were met while building the sampled amplifier, the
+inverter replica detector and the moved trim range that are now hr_sa,
+hr_timing and hr_ref. Figures come from `signoff sim` runs of the block
+benches and of the whole-macro decks on the extracted array, at the
+default charge tolerance of 10 fC until 12.1.
 
 | # | Failure | Cause | Fix |
 |---|---|---|---|
@@ -106,7 +106,7 @@ counterparts.
 | 8.8 | The data bitlines were slower than the replica once the amplifier sampled its input | the 19 fF sample plate and the 2 um2 gate behind the switch load every rbl but not rbl_rep | a copy of hr_sa held in sample (sae on vss) sits on rbl_rep |
 | 8.9 | The trim run at code 8 misread up to 207 bits at the tester condition (8.6) and was refused | a trim picked from a run that misread would hide the misread | the trim rejects such a run, tries the code it picked once more, and fails unless that run reads every bit right |
 | 8.10 | A lvt PMOS detector with a 1 um2 sink crossed half supply only after 0.75 to 1.08 V of replica swing in a read, although its DC trip was 0.41 V at tt | it sat near threshold while rbl_rep fell at 3 to 5 V/ns, and its gate-drain capacitance pulled the node down | replaced by the inverter of 8.7 |
-| 8.11 | rw at ss read the stored 0s of some words as 1 (31 bits with device bypass, 63 bits without it), and a margin sample at ss misread 18 bits, while the amplifier alone decided the same 0.58 V input correctly | as the drain of the stronger input device falls, it pulls outp down by about 0.3 V through the gate-source capacitance of the cross-coupled NMOS, so the latch race of a stored 0 at a high input common mode is close; with 1 ns steps the simulated race went either way, and with a 0.1 ns maximum step it resolved right | open: the candidate stays out of the macro until the race is wide enough to be decided at the benches' own step control. Sixteen candidate amplifiers alone, with their rbl held at 0 V or vdd through 20 kOhm and vref at 0.64 of vdd, decided every bit right at all five corners with 1 ns steps, with sae from a source and with sae sharpened inside the circuit, and so did sixteen with floating precharged bitlines read through a W 2 read stack; the macro failure is not reproduced outside the macro yet |
+| 8.11 | rw at ss read the stored 0s of some words as 1 (31 bits with device bypass, 63 bits without it), and a margin sample at ss misread 18 bits, while the amplifier alone decided the same 0.58 V input correctly | as the drain of the stronger input device falls, it pulls outp down by about 0.3 V through the gate-source capacitance of the cross-coupled NMOS, so the latch race of a stored 0 at a high input common mode is close; with 1 ns steps the simulated race went either way, and with a 0.1 ns maximum step it resolved right | the race was a step-control effect, not a circuit one (12.1): with the charge tolerance at 3 fC the same rw run at ss reads every bit right, and the candidate is now the macro's sense path |
 
 
 ## 9 CI time
@@ -120,12 +120,13 @@ counterparts.
 ## 10 Corner crossings
 
 doc/crossings.md holds the shortest bench of every block at the crossings
-of the specification's ranges, from `make crossings` on the macro of the
-CI run in the README. 83 of 84 conditions were met.
+of the specification's ranges, from `make crossings` on the sampled sense
+path with the 3 fC charge tolerance. All 84 conditions were met.
 
 | # | Failure | Cause | Fix |
 |---|---|---|---|
-| 10.1 | Access of 8.08 ns with ss devices at 1.62 V, 0 C and res and cap low, against 8 ns | not analysed in simulation yet; the likely cause is vrep, a diode over a res_high_po, which falls when a low resistor draws more current, so the replica (already the slowest part of a read) trips later | open and listed (crossing_access_low_passives); the candidate replica trips after a set share of vdd and gave 5.71 ns at ss |
+| 10.1 | With the first cut's sense path, access was 8.08 ns with ss devices at 1.62 V, 0 C and res and cap low, against 8 ns | vrep, a diode over a res_high_po, fell when a low resistor drew more current, and the replica, already the slowest part of a read, tripped later | the inverter detector trips at a share of vdd (8.7); access is now 5.96 ns at that crossing and 5.89 ns at ss |
+| 10.2 | The hr_sa bench misread 23 inputs at tap 14 with ss devices and res and cap low | the 2 fF lift plates scale with the MIM corner while the gates of the pair do not, so at cap low the lift no longer brought the pair out of weak inversion at the lowest tap | lift plates of 4 fF. Tap 14 now decides in 2.30 ns at that crossing and 1.49 ns at ss, for 9 uW more at tt (484.5 uW) |
 
 ## 11 Margin under mismatch
 
@@ -137,3 +138,20 @@ macro of the CI run in the README. 24 of the 30 samples met the row.
 |---|---|---|---|
 | 11.1 | Samples 8 and 12 at ss misread stored 1s (2 and 6 bits) at the trimmed code 0 | not analysed yet; their local codes of 7 show stored-1 bitlines far above the window of the other samples at the decision | open (mismatch_record) |
 | 11.2 | The margin runs of samples 6, 9, 16 and 25 at ss stopped because sae did not rise within 15 ns of a read | not analysed yet; sae rises only when rbl_rep reaches the detector's trip, so the likely cause is the first-cut replica, whose storage gates sit 0.13 V under a written 1 and which carries its own mismatch | open (replica_trim); the candidate replica of doc/candidate stands for the 3.5-sigma cell with a trip at a share of vdd |
+
+## 12 Step control
+
+Figures in this section come from `signoff sim` runs of rw and of short
+decks of the same stimulus at ss and ff on the extracted array, with the
+sampled amplifier in place.
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| 12.1 | rw at ss read 43 stored-0 bits as 1, while sixteen amplifiers alone read right | the default charge tolerance of 10 fC is larger than the whole charge of an amplifier node of a few fF, so the truncation check never limited the step there. One accepted 0.8 ns step held sae, the tail and the whole latch decision, and Newton settled the latch in either state | chgtol 3e-15 in both configurations. The decision then takes 35 to 50 ps steps, and rw at ss read every bit right at 1, 2 and 3 fC and with trtol 1 (1111, 787 and 742 s against 573 s). At 5 fC one decision still fell inside one step |
+| 12.2 | With tanh edges in place of the PWL ramps, every read at ff returned 0 | the trip latch of hr_timing is a NOR pair that is bistable while rd_n is low. Without the breakpoints of the clock ramp ngspice stepped 0.5 ns over the clock edge and the latch settled set, so sae rose at the edge and cut the read pulse | the PWL ramps stay. The tanh edges had cut 44% of the time points of an idle cycle |
+| 12.3 | The static comparator tried in place of the StrongARM (a decision that no step can flip) read wrong at the top taps and took up to 3 ns at the lowest tap at ss | with regular PMOS mirror loads the NMOS pair fell into triode above 0.7 of vdd, and with lvt loads and summed mirrors each amplifier drew 20 to 50 uA while sae was high | dropped; the sampled StrongARM stays, with the step control of 12.1 |
+
+Findings made at the default charge tolerance before 12.1, 5.1 (two all-0
+words at code 8 at ss), 8.11 and the four mismatch samples at ss in which
+sae never rose (section 11), may be step effects rather than circuit
+failures. They were not run again to tell which.
