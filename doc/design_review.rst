@@ -135,9 +135,11 @@ yet name the pending item that holds them.
      - Moving the range down meets the slow end of the NMOS pair, which
        leaves 1s undecided within the sae window at the lowest taps at ss
      - serious
-     - lvt input pair and lift plates; the amplifier decides every input
-       of 25 mV or more at taps 14, 23 and 31 at ss and ff, within
-       2.9 ns at tap 14 at ss and 0.9 ns elsewhere
+     - lvt input pair and 4 fF lift plates; the amplifier decides every
+       input of 25 mV or more at taps 14, 23 and 31 at tt, ss, ff and the
+       six crossings of doc/crossings.md,
+       within 1.49 ns at tap 14 at ss (2.30 ns with low passives) and
+       0.94 ns elsewhere
      - sa block bench at the end taps and the middle at every corner
    * - S2
      - A tenth of a string segment is shorter than one res_high_po head,

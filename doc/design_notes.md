@@ -114,8 +114,10 @@ default charge tolerance of 10 fC until 12.1.
 | # | Failure | Cause | Fix |
 |---|---|---|---|
 | 9.1 | The clean-clone CI run of 95aaa6a took 4118 s on 8 cores, above the 45-minute aim | 469 core-minutes of ngspice runs at about 5.6 s per whole-macro cycle on a loaded core; the margin row alone takes 277 (45 runs of 66 cycles) | open (ci_time); retention now takes four runs instead of 25 and the trim run serves as the margin run at tt |
-| 9.2 | The five testmode runs (21 minutes each) started last and formed the tail of the run | listing testmode second among the benches did not change the order in which signoff starts them | open (ci_time) |
+| 9.2 | The five testmode runs (21 minutes each) started last and formed the tail of the run | signoff starts the runs in the order of the locked rows (rw, retention, access, sense_margin, testmode, power, park), not in the order of the benches | open (ci_time) |
 | 9.3 | The block benches printed nothing in the CI run | `signoff run` runs only the benches that a row uses | they run through `signoff sim` and make crossings |
+| 9.4 | A whole-macro cycle costs about 1.6 times as much as before | the 3 fC charge tolerance of 12.1 resolves every fast edge of the periphery, about 1.4 times the time points and more Newton iterations | rw reads solid words in alternate rows (98 cycles instead of 130); the tanh edges that would have cut the idle cycles were dropped (12.2); open (ci_time) |
+| 9.5 | A margin sweep started beside CI made every trim run of CI exit with signal 9 | each ngspice run of the macro holds 1.8 GB, and sixteen runs overfilled the 24 GB of the machine, so the kernel ended runs of both | CI was started again alone; a sweep beside CI runs at most four samples at a time, at nice 19 and with its OOM score raised, so that the kernel ends its runs first |
 
 ## 10 Corner crossings
 
@@ -125,7 +127,7 @@ path with the 3 fC charge tolerance. All 84 conditions were met.
 
 | # | Failure | Cause | Fix |
 |---|---|---|---|
-| 10.1 | With the first cut's sense path, access was 8.08 ns with ss devices at 1.62 V, 0 C and res and cap low, against 8 ns | vrep, a diode over a res_high_po, fell when a low resistor drew more current, and the replica, already the slowest part of a read, tripped later | the inverter detector trips at a share of vdd (8.7); access is now 5.96 ns at that crossing and 5.89 ns at ss |
+| 10.1 | With the first cut's sense path, access was 8.08 ns with ss devices at 1.62 V, 0 C and res and cap low, against 8 ns | vrep, a diode over a res_high_po, fell when a low resistor drew more current, and the replica, already the slowest part of a read, tripped later | the inverter detector trips at a share of vdd (8.7); access is now 4.77 ns at that crossing and 4.79 ns at ss |
 | 10.2 | The hr_sa bench misread 23 inputs at tap 14 with ss devices and res and cap low | the 2 fF lift plates scale with the MIM corner while the gates of the pair do not, so at cap low the lift no longer brought the pair out of weak inversion at the lowest tap | lift plates of 4 fF. Tap 14 now decides in 2.30 ns at that crossing and 1.49 ns at ss, for 9 uW more at tt (484.5 uW) |
 
 ## 11 Margin under mismatch
@@ -147,8 +149,9 @@ sampled amplifier in place.
 
 | # | Failure | Cause | Fix |
 |---|---|---|---|
-| 12.1 | rw at ss read 43 stored-0 bits as 1, while sixteen amplifiers alone read right | the default charge tolerance of 10 fC is larger than the whole charge of an amplifier node of a few fF, so the truncation check never limited the step there. One accepted 0.8 ns step held sae, the tail and the whole latch decision, and Newton settled the latch in either state | chgtol 3e-15 in both configurations. The decision then takes 35 to 50 ps steps, and rw at ss read every bit right at 1, 2 and 3 fC and with trtol 1 (1111, 787 and 742 s against 573 s). At 5 fC one decision still fell inside one step |
+| 12.1 | rw at ss read 43 stored-0 bits as 1, while sixteen amplifiers alone read right | the default charge tolerance of 10 fC is larger than the whole charge of an amplifier node of a few fF, so the truncation check never limited the step there. One accepted 0.8 ns step held sae, the tail and the whole latch decision, and Newton settled the latch in either state | chgtol 3e-15 in both configurations. The decision then takes 35 to 50 ps steps, and rw at ss read every bit right at 1, 2 and 3 fC and with trtol 1; its 130 cycles took 1111 s at 1 fC and 1464 s with trtol 1, against 573 s at the default. At 5 fC one decision still fell inside one step |
 | 12.2 | With tanh edges in place of the PWL ramps, every read at ff returned 0 | the trip latch of hr_timing is a NOR pair that is bistable while rd_n is low. Without the breakpoints of the clock ramp ngspice stepped 0.5 ns over the clock edge and the latch settled set, so sae rose at the edge and cut the read pulse | the PWL ramps stay. The tanh edges had cut 44% of the time points of an idle cycle |
+| 12.4 | In the CI run of the sampled sense path, margin samples 2 and 4 at ss read one and three stored 0s as 1, with rbl 0.7 V above vref | ngspice accepted one 1.1 ns step from before sae to after the decision, so the 3 fC tolerance of 12.1 does not hold every decision; the same run resolved other reads in 60 ps steps | open (sense_margin in signoff/pending); 1 fC costs about 1.35 times the time points of 3 fC, which CI cannot carry |
 | 12.3 | The static comparator tried in place of the StrongARM (a decision that no step can flip) read wrong at the top taps and took up to 3 ns at the lowest tap at ss | with regular PMOS mirror loads the NMOS pair fell into triode above 0.7 of vdd, and with lvt loads and summed mirrors each amplifier drew 20 to 50 uA while sae was high | dropped; the sampled StrongARM stays, with the step control of 12.1 |
 
 Findings made at the default charge tolerance before 12.1, 5.1 (two all-0
