@@ -110,12 +110,13 @@ yet name the pending item that holds them.
      - hr_sa samples both inputs onto equal plates before its tail turns
        on, so the kick stays inside the amplifier. The close race seen in
        the whole macro was a step-control effect (design notes 12.1), and
-       the benches now run with a 3 fC charge tolerance. The decks without
-       trim run at the centre code 8, and the margin bench counts a
-       misread cell with no margin
+       the benches now run with a 3 fC charge tolerance. Two margin samples
+       at ss still misread where ngspice stepped over the decision (12.4).
+       The decks without trim run at the centre code 8, and the margin
+       bench counts a misread cell with no margin
      - sa block bench with real rbl and vref loads at taps 14, 23 and 31,
        with solid words at vdd and at 0 V; rw at every corner; margin
-       bench (read_errors)
+       bench (read_errors); pending (sense_margin)
    * - W2
      - The replica needs 6 ns to trip at ss while a fresh 1 falls in 2 ns,
        so access is 7.04 ns and every trim lands on code 0
@@ -151,8 +152,9 @@ yet name the pending item that holds them.
      - The CI minutes do not add up without a budget for every bench
      - serious
      - retention from spaced reads in one transient per polarity, the trim
-       run reused as the margin run at tt, the longest benches first; the
-       aim is not met yet (pending ci_time)
+       run reused as the margin run at tt, and rw at 98 cycles; the 3 fC
+       charge tolerance costs about 1.6 times per cycle, so the aim is not
+       met (pending ci_time)
      - the README's table of core-minutes per bench and the CI wall time
    * - S4
      - The guard drifts inside each supply range, and range 0 is never

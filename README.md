@@ -29,47 +29,55 @@ test mode.
 ## 2 Results
 
 The figures below come from the `signoff run` of .ci/run on a clean clone
-of commit 95aaa6a (signoff 1.6c, 8 cores, 4118 s of wall time). Every bench
+of commit 9996e57 (signoff 1.6c, 8 cores, 5327 s of wall time). Every bench
 of the macro ran on the drawn array, extracted with its wire capacitance,
-and on the schematic periphery with junction areas. That run ended SIGNOFF
-OPEN for huiretain, with every transistor row met, and SIGNOFF PASS for
-hr_array. The rows without a figure have no bench yet and stand in
-signoff/pending.
+and on the schematic periphery with junction areas, with the sampled sense
+path and a 3 fC charge tolerance (design notes 12). That run ended
+SIGNOFF OPEN for huiretain and SIGNOFF PASS for hr_array. The rows without a
+figure have no bench yet and stand in signoff/pending, and so does
+sense_margin, for two samples at ss that ngspice misread.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
 | function_typical (rw.errors) | at most 0 bits | 0 | tt | met, extracted array |
 | checkerboard (rw.errors) | at most 0 bits | 0 | every corner | met, extracted array |
-| retention (retention_us) | at least 10 us | 23919 | ff | met, extracted array |
-| retention_stretch | at least 25 us | 23919 | ff | met, extracted array |
-| access_time (access_ns) | at most 8 ns | 7.21 | ss | met, extracted array |
-| sense_margin (margin_mv), 5 samples | at least 100 mV | 617.4 | ss sample 1 | met, extracted array |
+| retention (retention_us) | at least 10 us | 17850 | ff | met, extracted array |
+| retention_stretch | at least 25 us | 17850 | ff | met, extracted array |
+| access_time (access_ns) | at most 8 ns | 4.79 | ss | met, extracted array |
+| sense_margin (margin_mv), 5 samples | at least 100 mV | 0 (misread) | ss samples 2 and 4 | pending, extracted array |
 | testmode (pass_flag) | at least 1 | 1 | every corner | met, extracted array |
-| power (power_uw) | at most 500 uW | 376.8 | tt | met, extracted array |
+| power (power_uw) | at most 500 uW | 484.5 | tt | met, extracted array |
 | park_stability (phase_margin_deg) | at least 60 deg | 84.2 | ss | met, schematic |
 | far_corner_read (array.errors), hr_array alone | at most 0 bits | 0 | tt, ss, ff | met, extracted array |
 | model_flag, model_agreement | | none | | pending, no model yet |
 | logic_bench, logic_reset | | none | | pending, no logic bench yet |
 | flow_violations, slack_slow, slack_fast | | none | | pending, no flow yet |
 
-The sense margin per corner ranged from 617.4 mV (ss) through 698.2 (sf),
-796.9 (tt) and 868.9 (fs) to 875.9 mV (ff) over the five seeded samples,
-and no read of any margin run returned a wrong bit. Every sample still
-trimmed to code 0 at the tester condition (1.80 V, 27 C), so the decks
-without trim (rw, access, power, testmode) run at code 0 as well, and the
-window is not yet centred in the trim range (section 8). The retention
-bench held worst data (a stored 1) on row 15 of every column, and a tenfold
-lower gmin (1e-15 S) moved the result by 1.84%. Both planted faults were
-caught: the park-loop slip fails park_stability at fs (56.4 deg) and the
-broken replica contact fails LVS.
+Every sample trimmed at the tester condition (1.80 V, 27 C) to a code
+between 4 and 8 of the 16 (tt 6, ss 7 and 8, ff 4 and 5, sf 5, fs 8), so
+each lies at least four codes from either end of the range, and the decks
+without trim run at the centre code 8. The worst sense margin of each
+corner, over the samples that read every bit right, was 393.7 mV at ss
+(sample 1), 714.0 at sf, 736.8 at fs, 788.0 at tt and 933.7 mV at ff. Samples 2 and 4 at
+ss read one and three stored 0s as 1 in the margin run. The misread bit
+of sample 2 had rbl 0.7 V above vref at the decision, which ngspice
+stepped over in one 0.7 ns step (design notes 12.4). The retention bench held
+worst data (a stored 1) on row 15 of every column, and a tenfold lower
+gmin moved the result by 1.92%. Both planted faults were caught: the
+park-loop slip fails park_stability at fs (56.4 deg) and the broken replica
+contact fails LVS.
 
-The shortest bench of every block was also run once at the crossings of
-the specification's ranges (`make crossings`, doc/crossings.md). Of its 84
-conditions, one was missed: access is 8.08 ns with ss devices at 1.62 V and
-0 C when res and cap are low, which stands in signoff/pending. The ss half
-of the 30-sample margin sweep (doc/mismatch.md) met the row in 24 samples.
-Samples 8 and 12 misread stored 1s and in samples 6, 9, 16 and 25 sae never
-rose, so the first cut's sense path does not yet hold under mismatch at ss.
+The hr_sa block bench, run through `signoff sim` on the schematic with the
+real hr_ref, sixteen loaded columns and solid words at vdd and at 0 V,
+decided every input of 25 mV or more at taps 14, 23 and 31 at tt, ss and
+ff, with offsets within 6.6 mV and decision delays of at most 1.49 ns at
+ss (tap 14) and 0.82 ns at tt and ff. The shortest bench of every block
+was also run once at the crossings of the specification's ranges
+(`make crossings`, doc/crossings.md), and all 84 conditions were met.
+The seeded margin sweep of the sampled sense path (doc/mismatch.md) ran
+outside CI, two samples at a time for each of ss and ff, and was stopped
+after six samples of each: all six at ff and four at ss met the row, and
+samples 2 and 4 at ss missed it as in CI. The other 48 samples were not run.
 
 ## 3 Layout
 
@@ -103,32 +111,32 @@ via3, which cover every cell.
 
 ## 4 CI time
 
-Each bench's cost below is the sum of its ngspice runs in the same CI run,
-each from the creation of its deck to the last write of its log, while up
-to eight runs shared the eight cores. A whole-macro cycle now costs about
-5.6 s on such a loaded core, against 3.6 s in the first cut, and the
-extracted array adds 5,631 wiring capacitors to every run.
+Each bench's cost below is the sum of its ngspice runs in the CI run of
+section 2, each from the creation of its deck to the last write of its log,
+while up to eight runs shared the eight cores. A whole-macro cycle costs
+about 1.6 times as much as in the run before the 3 fC charge tolerance
+(design notes 9.4), and every ngspice run of the macro holds 1.8 GB.
 
 | Bench | ngspice runs | Core-minutes | Longest run (min) |
 |---|---|---|---|
-| margin | 45 | 277.1 | 6.6 |
-| testmode | 5 | 99.7 | 20.9 |
-| rw | 5 | 56.7 | 12.0 |
-| retention | 4 | 32.4 | 8.9 |
-| power | 1 | 1.8 | 1.8 |
-| access | 1 | 0.7 | 0.7 |
+| margin | 45 | 370.8 | 8.9 |
+| testmode | 5 | 135.7 | 27.4 |
+| rw | 5 | 58.9 | 12.0 |
+| retention | 4 | 39.3 | 10.8 |
+| power | 1 | 2.6 | 2.6 |
+| access | 1 | 0.9 | 0.9 |
 | park | 5 | 0.1 | 0.0 |
 | hr_array (DRC, LVS, extraction, bench, fault) | | about 1 | |
-| Total | | 469 | |
+| Total | | 608 | |
 
-The whole run took 4118 s, above the 30 minutes that CI aims at and above
-the 45 minutes set for this step, so ci_time stands in signoff/pending. The
-margin row's 25 samples (a tester trim and a margin run each, the trim run
-reused at tt) are most of it. signoff starts the five testmode runs last,
-so their 21 minutes form the tail of the run. Retention now takes one
-transient per stored polarity with reads at spaced hold times, four runs
-in all instead of 25. The block benches are not run by `signoff run`,
-because no row uses them.
+The whole run took 5327 s, above the 30 minutes that CI aims at and above
+the 45-minute aim of this stage, so ci_time stands in signoff/pending.
+signoff starts the runs in the order of the locked rows, so the five
+testmode runs (about 27 minutes each) start after the last margin run and
+form the tail. During that tail a seeded margin sweep ran beside CI at
+nice 19 on the cores that CI left free (section 2). The block benches
+are not run by `signoff run`, because no row uses them.
+
 ## 5 Running
 
 The main bench writes and reads back checkerboard, inverse and solid words

@@ -4,9 +4,9 @@
 
 # huiretain design notes
 
-Each entry gives a failure met while building the first cut, its cause and
-the fix. Figures come from the block benches in benches/blocks, run with
-tools/kit.py on the schematic, unless an entry names another run.
+Each entry gives a failure met while building the macro, its cause and the
+fix. Figures in sections 1 to 5 come from the block benches in
+benches/blocks on the schematic, unless an entry names another run.
 
 ## 1 Cell and array
 
@@ -132,14 +132,19 @@ path with the 3 fC charge tolerance. All 84 conditions were met.
 
 ## 11 Margin under mismatch
 
-doc/mismatch.md holds the ss half of the seeded margin sweep (samples 1 to
-30, of which samples 1 to 5 are those of the CI row), run outside CI on the
-macro of the CI run in the README. 24 of the 30 samples met the row.
+doc/mismatch.md holds the seeded margin sweep of the sampled sense path, run
+outside CI as `make mismatch` does but as one sweep per corner of two
+samples at a time, at nice 19 during the tail of the CI run in the README
+and alone after it. It was stopped for lack of time before the 30 samples
+of each corner. Samples 1 to 5 are those of the CI row and gave the same
+figures. The ss half of the first cut's sweep, 24 of 30 samples met, is
+replaced by it.
 
 | # | Failure | Cause | Fix |
 |---|---|---|---|
-| 11.1 | Samples 8 and 12 at ss misread stored 1s (2 and 6 bits) at the trimmed code 0 | not analysed yet; their local codes of 7 show stored-1 bitlines far above the window of the other samples at the decision | open (mismatch_record) |
-| 11.2 | The margin runs of samples 6, 9, 16 and 25 at ss stopped because sae did not rise within 15 ns of a read | not analysed yet; sae rises only when rbl_rep reaches the detector's trip, so the likely cause is the first-cut replica, whose storage gates sit 0.13 V under a written 1 and which carries its own mismatch | open (replica_trim); the candidate replica of doc/candidate stands for the 3.5-sigma cell with a trip at a share of vdd |
+| 11.1 | With the first cut's sense path, samples 8 and 12 at ss misread stored 1s (2 and 6 bits) at the trimmed code 0 | not analysed; found at the default charge tolerance, so it may be a step effect (12) | that sense path is replaced; not run again |
+| 11.2 | With the first cut's sense path, the margin runs of samples 6, 9, 16 and 25 at ss stopped because sae did not rise within 15 ns of a read | not analysed; the trip latch can settle in its set state when ngspice steps over a clock edge (12.2), and the first-cut replica sat 0.13 V under a written 1 | that sense path is replaced; not run again |
+| 11.3 | Samples 2 and 4 at ss misread stored 0s, as in CI | ngspice stepped over the amplifier decision (12.4) | open (sense_margin, mismatch_record) |
 
 ## 12 Step control
 
@@ -151,8 +156,8 @@ sampled amplifier in place.
 |---|---|---|---|
 | 12.1 | rw at ss read 43 stored-0 bits as 1, while sixteen amplifiers alone read right | the default charge tolerance of 10 fC is larger than the whole charge of an amplifier node of a few fF, so the truncation check never limited the step there. One accepted 0.8 ns step held sae, the tail and the whole latch decision, and Newton settled the latch in either state | chgtol 3e-15 in both configurations. The decision then takes 35 to 50 ps steps, and rw at ss read every bit right at 1, 2 and 3 fC and with trtol 1; its 130 cycles took 1111 s at 1 fC and 1464 s with trtol 1, against 573 s at the default. At 5 fC one decision still fell inside one step |
 | 12.2 | With tanh edges in place of the PWL ramps, every read at ff returned 0 | the trip latch of hr_timing is a NOR pair that is bistable while rd_n is low. Without the breakpoints of the clock ramp ngspice stepped 0.5 ns over the clock edge and the latch settled set, so sae rose at the edge and cut the read pulse | the PWL ramps stay. The tanh edges had cut 44% of the time points of an idle cycle |
-| 12.4 | In the CI run of the sampled sense path, margin samples 2 and 4 at ss read one and three stored 0s as 1, with rbl 0.7 V above vref | ngspice accepted one 1.1 ns step from before sae to after the decision, so the 3 fC tolerance of 12.1 does not hold every decision; the same run resolved other reads in 60 ps steps | open (sense_margin in signoff/pending); 1 fC costs about 1.35 times the time points of 3 fC, which CI cannot carry |
 | 12.3 | The static comparator tried in place of the StrongARM (a decision that no step can flip) read wrong at the top taps and took up to 3 ns at the lowest tap at ss | with regular PMOS mirror loads the NMOS pair fell into triode above 0.7 of vdd, and with lvt loads and summed mirrors each amplifier drew 20 to 50 uA while sae was high | dropped; the sampled StrongARM stays, with the step control of 12.1 |
+| 12.4 | In a clean-clone CI run of the sampled sense path (commit 6358cc5, stopped 46 minutes in), margin samples 2 and 4 at ss read one and three stored 0s as 1, with rbl 0.7 V above vref | ngspice took 1 ns steps up to sae at 0.46 V and then accepted one 0.7 ns step over the whole decision, so the 3 fC tolerance of 12.1 does not hold every decision; the same run resolved other reads in 60 ps steps | open (sense_margin in signoff/pending); 1 fC costs about 1.35 times the time points of 3 fC, which CI cannot carry |
 
 Findings made at the default charge tolerance before 12.1, 5.1 (two all-0
 words at code 8 at ss), 8.11 and the four mismatch samples at ss in which

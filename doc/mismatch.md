@@ -2,43 +2,74 @@
 
 # huiretain margin under mismatch
 
-The margin bench ran on seeded mismatch samples, outside CI, by a sweep of 30 samples at ss alone (signoff sim -j 8 --samples 30 --corner ss, the ss half of make mismatch) on 2026-12-25, on the extracted
+The margin bench ran on seeded mismatch samples, outside CI, by one sweep per corner (nice -n 19 signoff sim -j 2 --samples 30 --corner ss, and the same at ff), stopped after six samples of each on 2026-12-25, on the extracted
 array and the schematic periphery. Samples 1 to 5 are those of the
 sense_margin row in CI. A sample meets the row at 100 mV or more
 with no read error. A run that stopped with an error is listed as
-failed, and one that was stopped before its figures as unfinished.
+failed, one that was stopped before its figures as unfinished, and
+one that the sweep never reached as not started.
 
-Of 30 samples, 24 met the row, 2 missed it, 4 failed and 0 were unfinished.
+Of 60 samples, 10 met the row, 2 missed it, 0 failed, 4 were unfinished and 44 were not started.
 
 | Corner | Sample | Trim code | Local code | Worst bit | Margin (mV) | Read errors | Verdict |
 |---|---|---|---|---|---|---|---|
-| ss | 1 | 0 | 0 | 1 | 617.4 | 0 | met |
-| ss | 2 | 0 | 0 | 0 | 659.7 | 0 | met |
-| ss | 3 | 0 | 0 | 0 | 658.9 | 0 | met |
-| ss | 4 | 0 | 0 | 0 | 660.2 | 0 | met |
-| ss | 5 | 0 | 0 | 0 | 659.7 | 0 | met |
-| ss | 6 |  |  |  |  |  | failed |
-| ss | 7 | 0 | 0 | 0 | 657.2 | 0 | met |
-| ss | 8 | 0 | 7 | 1 | 0.0 | 2 | missed |
-| ss | 9 |  |  |  |  |  | failed |
-| ss | 10 | 0 | 0 | 0 | 663.3 | 0 | met |
-| ss | 11 | 0 | 0 | 0 | 658.9 | 0 | met |
-| ss | 12 | 0 | 7 | 1 | 0.0 | 6 | missed |
-| ss | 13 | 0 | 0 | 0 | 659.0 | 0 | met |
-| ss | 14 | 0 | 2 | 1 | 484.5 | 0 | met |
-| ss | 15 | 0 | 0 | 0 | 660.7 | 0 | met |
-| ss | 16 |  |  |  |  |  | failed |
-| ss | 17 | 0 | 0 | 0 | 663.5 | 0 | met |
-| ss | 18 | 0 | 0 | 0 | 659.8 | 0 | met |
-| ss | 19 | 0 | 0 | 1 | 635.1 | 0 | met |
-| ss | 20 | 0 | 0 | 0 | 661.0 | 0 | met |
-| ss | 21 | 0 | 0 | 0 | 660.7 | 0 | met |
-| ss | 22 | 0 | 0 | 0 | 660.5 | 0 | met |
-| ss | 23 | 0 | 0 | 0 | 658.0 | 0 | met |
-| ss | 24 | 0 | 0 | 0 | 659.5 | 0 | met |
-| ss | 25 |  |  |  |  |  | failed |
-| ss | 26 | 0 | 0 | 0 | 661.4 | 0 | met |
-| ss | 27 | 0 | 0 | 0 | 657.1 | 0 | met |
-| ss | 28 | 0 | 0 | 0 | 660.7 | 0 | met |
-| ss | 29 | 0 | 0 | 0 | 662.5 | 0 | met |
-| ss | 30 | 0 | 0 | 0 | 666.3 | 0 | met |
+| ss | 1 | 7 | 10 | 1 | 393.7 | 0 | met |
+| ss | 2 | 7 | 4 | 0 | 0.0 | 1 | missed |
+| ss | 3 | 8 | 10 | 1 | 459.9 | 0 | met |
+| ss | 4 | 8 | 2 | 0 | 0.0 | 3 | missed |
+| ss | 5 | 8 | 10 | 1 | 494.6 | 0 | met |
+| ss | 6 | 7 | 10 | 1 | 419.6 | 0 | met |
+| ss | 7 |  |  |  |  |  | unfinished |
+| ss | 8 |  |  |  |  |  | unfinished |
+| ss | 9 |  |  |  |  |  | not started |
+| ss | 10 |  |  |  |  |  | not started |
+| ss | 11 |  |  |  |  |  | not started |
+| ss | 12 |  |  |  |  |  | not started |
+| ss | 13 |  |  |  |  |  | not started |
+| ss | 14 |  |  |  |  |  | not started |
+| ss | 15 |  |  |  |  |  | not started |
+| ss | 16 |  |  |  |  |  | not started |
+| ss | 17 |  |  |  |  |  | not started |
+| ss | 18 |  |  |  |  |  | not started |
+| ss | 19 |  |  |  |  |  | not started |
+| ss | 20 |  |  |  |  |  | not started |
+| ss | 21 |  |  |  |  |  | not started |
+| ss | 22 |  |  |  |  |  | not started |
+| ss | 23 |  |  |  |  |  | not started |
+| ss | 24 |  |  |  |  |  | not started |
+| ss | 25 |  |  |  |  |  | not started |
+| ss | 26 |  |  |  |  |  | not started |
+| ss | 27 |  |  |  |  |  | not started |
+| ss | 28 |  |  |  |  |  | not started |
+| ss | 29 |  |  |  |  |  | not started |
+| ss | 30 |  |  |  |  |  | not started |
+| ff | 1 | 5 | 4 | 0 | 933.7 | 0 | met |
+| ff | 2 | 4 | 4 | 1 | 939.2 | 0 | met |
+| ff | 3 | 4 | 4 | 1 | 944.9 | 0 | met |
+| ff | 4 | 4 | 4 | 1 | 947.6 | 0 | met |
+| ff | 5 | 4 | 4 | 1 | 939.5 | 0 | met |
+| ff | 6 | 4 | 4 | 1 | 940.8 | 0 | met |
+| ff | 7 |  |  |  |  |  | unfinished |
+| ff | 8 |  |  |  |  |  | unfinished |
+| ff | 9 |  |  |  |  |  | not started |
+| ff | 10 |  |  |  |  |  | not started |
+| ff | 11 |  |  |  |  |  | not started |
+| ff | 12 |  |  |  |  |  | not started |
+| ff | 13 |  |  |  |  |  | not started |
+| ff | 14 |  |  |  |  |  | not started |
+| ff | 15 |  |  |  |  |  | not started |
+| ff | 16 |  |  |  |  |  | not started |
+| ff | 17 |  |  |  |  |  | not started |
+| ff | 18 |  |  |  |  |  | not started |
+| ff | 19 |  |  |  |  |  | not started |
+| ff | 20 |  |  |  |  |  | not started |
+| ff | 21 |  |  |  |  |  | not started |
+| ff | 22 |  |  |  |  |  | not started |
+| ff | 23 |  |  |  |  |  | not started |
+| ff | 24 |  |  |  |  |  | not started |
+| ff | 25 |  |  |  |  |  | not started |
+| ff | 26 |  |  |  |  |  | not started |
+| ff | 27 |  |  |  |  |  | not started |
+| ff | 28 |  |  |  |  |  | not started |
+| ff | 29 |  |  |  |  |  | not started |
+| ff | 30 |  |  |  |  |  | not started |
