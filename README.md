@@ -67,8 +67,10 @@ gmin moved the result by 1.92%. Both planted faults were caught: the
 park-loop slip fails park_stability at fs (56.4 deg) and the broken replica
 contact fails LVS.
 
-The hr_sa block bench, run through `signoff sim` on the schematic with the
-real hr_ref, sixteen loaded columns and solid words at vdd and at 0 V,
+The hr_sa block bench, run outside CI through `signoff sim` at tt, ss and
+ff on the schematic periphery of commit 6358cc5 (the same hr_sa and hr_ref
+as the CI run), with the real hr_ref, sixteen loaded columns and solid
+words at vdd and at 0 V,
 decided every input of 25 mV or more at taps 14, 23 and 31 at tt, ss and
 ff, with offsets within 6.6 mV and decision delays of at most 1.49 ns at
 ss (tap 14) and 0.82 ns at tt and ff. The shortest bench of every block
