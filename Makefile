@@ -59,11 +59,20 @@ CORES ?= $(shell nproc)
 crossings: rtl layout
 	$(PYTHON) crossings/run.py -j $(CORES)
 
-# 30 seeded samples of the margin bench at ss and ff
+# 30 seeded samples of the margin bench at ss and ff, as three sweeps of ten
+# (--seed K draws seeds K*10000+1 to K*10000+10), so that the sweeps can
+# also run side by side
+MISMATCH_SEEDS := 0 1 2
+
 mismatch: rtl layout
-	signoff sim -j $(CORES) --samples 30 --corner ss,ff --out build/mismatch \
-		$(CONFIG) margin | tee build/mismatch.log
-	$(PYTHON) benches/mismatch_table.py build/mismatch
+	for k in $(MISMATCH_SEEDS); do \
+		signoff sim -j $(CORES) --samples 10 --seed $$k --corner ss,ff \
+			--out build/mismatch_$$k $(CONFIG) margin \
+			| tee build/mismatch_$$k.log; \
+	done
+	$(PYTHON) benches/mismatch_table.py \
+		build/mismatch_0,build/mismatch_1,build/mismatch_2 "make mismatch" \
+		ss,ff 1-10,10001-10010,20001-20010
 
 clean:
 	rm -rf build

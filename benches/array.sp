@@ -152,7 +152,8 @@ XVR  vrep vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 .control
 set num_threads=1
-tran 1n 16n
+* steps capped at 0.2 ns, as in the macro decks (hrsim/macro.py)
+tran 1n 16n 0 0.2n
 
 * A failed measure keeps its old value, so each one starts at a flag value.
 let flag = 1e30

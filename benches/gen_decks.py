@@ -12,7 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from hrsim.macro import (ALL_ONE, COLUMNS, PERIOD, ROWS, SOURCE_OHMS, Cycle,
                          Schedule, checker_word, core_instance,
-                         expected_words, options, saves, sources)
+                         expected_words, options, saves, sources, tran)
 from hrsim.measure import tap_of_code
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -132,7 +132,7 @@ def rw_deck():
                   "checkerboard, inverse and solid words, every row"),
              sources(schedule), "", core_instance(), "", dout_saves(), "",
              ".control", "set num_threads=1",
-             f"tran {step * 1e9:g}n {schedule.stop * 1e9:.1f}n",
+             tran(schedule.stop, step),
              "let missed = 0"]
     lines += finished("rw", schedule.stop) + linearize()
     lines += ["let errors = 0"] + half_supply()
@@ -162,7 +162,7 @@ def access_deck():
                   "clock to valid data, both output edges"),
              sources(schedule), "", core_instance(), "", dout_saves(), "",
              ".control", "set num_threads=1",
-             f"tran 1n {schedule.stop * 1e9:.1f}n",
+             tran(schedule.stop),
              "let missed = 0", "let worst = 0"]
     lines += finished("access", schedule.stop) + half_supply()
     for k, edge in ((rising_read, "rise"), (falling_read, "fall")):
@@ -201,7 +201,7 @@ def power_deck():
              sources(schedule), "", core_instance(), "",
              saves(["v(vdd)", "i(Vdd)"]), "",
              ".control", "set num_threads=1",
-             f"tran 1n {schedule.stop * 1e9:.1f}n",
+             tran(schedule.stop),
              "let missed = 0"]
     lines += finished("power", schedule.stop)
     lines += measure("supply", f"avg i(Vdd) from={start * 1e9:.3f}n "
@@ -285,7 +285,7 @@ def testmode_deck():
     lines += ["", core_instance(), "",
               saves(["v(vdd)"] + [f"v({n})" for n in flags]), "",
               ".control", "set num_threads=1",
-              f"tran 1n {TEST_STOP * 1e9:.1f}n",
+              tran(TEST_STOP),
               "let missed = 0"]
     lines += finished("testmode", TEST_STOP) + half_supply()
     at = f"at={TEST_STOP * 1e9 - 1:.1f}n"

@@ -2,10 +2,12 @@
 # ---------------------------------------------------------------------------
 # mismatch_table.py   table of a seeded margin sweep
 # ---------------------------------------------------------------------------
-"""Write doc/mismatch.md from the margin runs of a `signoff sim --samples`
-sweep. Usage: python3 benches/mismatch_table.py OUT_FOLDER [RUN_NAME
-[CORNERS SAMPLES]]; with CORNERS (as ss,ff) and SAMPLES, a sample that has
-no run folder is listed as not started."""
+"""Write doc/mismatch.md from the margin runs of `signoff sim --samples`
+sweeps. Usage: python3 benches/mismatch_table.py OUT[,OUT...] [RUN_NAME
+[CORNERS SEEDS]]; SEEDS lists the sample seeds as ranges, as
+1-10,10001-10010 (a sweep run with --seed K draws K*10000+1 onwards).
+With CORNERS (as ss,ff) and SEEDS, a sample that has no run folder is
+listed as not started."""
 
 import datetime
 import pathlib
@@ -26,10 +28,26 @@ def sample_key(folder):
     return corner, int(number)
 
 
-def rows(out, expected=()):
+def seed_list(text):
+    """Seeds of a list of ranges such as 1-10,10001-10010."""
+    seeds = []
+    for part in text.split(","):
+        first, _, last = part.partition("-")
+        seeds += range(int(first), int(last or first) + 1)
+    if not seeds or len(set(seeds)) != len(seeds):
+        raise SystemExit(f"mismatch_table: bad seed list {text!r}")
+    return seeds
+
+
+def rows(outs, expected=()):
     found = []
-    folders = {sample_key(folder): folder for folder in
-               (out / "spec" / "margin").glob("*_sample_*")}
+    folders = {}
+    for out in outs:
+        for folder in (out / "spec" / "margin").glob("*_sample_*"):
+            if sample_key(folder) in folders:
+                raise SystemExit(f"mismatch_table: {folder.name} is in two "
+                                 "sweeps")
+            folders[sample_key(folder)] = folder
     for key in expected:
         if key not in folders:
             folders[key] = None
@@ -56,20 +74,20 @@ def rows(out, expected=()):
             state = "failed" if "bench failed" in text else "unfinished"
             found.append((corner, number, "", "", "", "", "", state))
     if not found:
-        raise SystemExit(f"mismatch_table: no margin runs under {out}")
+        raise SystemExit(f"mismatch_table: no margin runs under {outs}")
     return found
 
 
 def main():
     if len(sys.argv) < 2:
         raise SystemExit(__doc__)
-    out = pathlib.Path(sys.argv[1])
+    outs = [pathlib.Path(name) for name in sys.argv[1].split(",")]
     run = sys.argv[2] if len(sys.argv) > 2 else "make mismatch"
     expected = ()
     if len(sys.argv) > 4:
         expected = [(corner, number) for corner in sys.argv[3].split(",")
-                    for number in range(1, int(sys.argv[4]) + 1)]
-    table = rows(out, expected)
+                    for number in seed_list(sys.argv[4])]
+    table = rows(outs, expected)
     count = {state: sum(1 for row in table if row[-1] == state)
              for state in ("met", "missed", "failed", "unfinished",
                            "not started")}
@@ -80,8 +98,9 @@ def main():
         "",
         f"The margin bench ran on seeded mismatch samples, outside CI, by "
         f"{run} on {datetime.date.today().isoformat()}, on the extracted",
-        "array and the schematic periphery. Samples 1 to 5 are those of the",
-        "sense_margin row in CI. A sample meets the row at 100 mV or more",
+        "array and the schematic periphery. A sample is named by its seed,",
+        "and samples 1 to 5 are those of the sense_margin row in CI. A",
+        "sample meets the row at 100 mV or more",
         "with no read error. A run that stopped with an error is listed as",
         "failed, one that was stopped before its figures as unfinished, and",
         "one that the sweep never reached as not started.",

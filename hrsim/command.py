@@ -6,8 +6,9 @@ import pathlib
 import sys
 from dataclasses import dataclass
 
-from .macro import (COLUMNS, ROWS, Cycle, Schedule, checker_word,
-                    core_instance, expected_words, options, saves, sources)
+from .macro import (COLUMNS, ROWS, STEP_CAP, Cycle, Schedule, checker_word,
+                    core_instance, expected_words, options, saves, sources,
+                    tran)
 from .measure import (decision_margins, judged, pick_code, read_errors,
                       tap_of_code)
 from .spice import ROOT, SimulationError, condition_header, run, signoff_files
@@ -16,6 +17,7 @@ from .waves import read_wrdata
 TESTER_VDD = 1.8
 TESTER_TEMP = 27
 START_CODE = 8
+HELD_OPTIONS = ".option chgtol=3e-15"
 WAVE_NODES = (["xcore.sae", "xcore.vref"]
               + [f"xcore.rbl{c}" for c in range(COLUMNS)]
               + [f"dout{c}" for c in range(COLUMNS)])
@@ -59,13 +61,18 @@ def checker_cycles(tap):
 def deck(header_text, netlist, cycles, gmin, title):
     schedule = Schedule(cycles)
     longest = max([c.hold for c in cycles if c.op == "hold"] + [0.0])
-    limit = max(1e-9, longest / 200)
+    limit = max(STEP_CAP, longest / 200)
+    # A run with holds of microseconds cannot cap its step at STEP_CAP, so
+    # its reads keep the 3 fC charge tolerance that resolved them before
+    # the cap (design notes 12.1 and 12.5).
+    held = [HELD_OPTIONS] if longest > 0 else []
     text = "\n".join([
         title,
         header_text,
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'hr_core.spice'}",
         options(gmin),
+        *held,
         sources(schedule),
         core_instance(),
         saves([f"v({node})" for node in WAVE_NODES]),
@@ -73,7 +80,7 @@ def deck(header_text, netlist, cycles, gmin, title):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 1n {schedule.stop * 1e9:.3f}n 0 {limit * 1e9:.3f}n",
+        tran(schedule.stop, cap=limit),
         "wrdata wave.txt " + " ".join(f"v({n})" for n in WAVE_NODES),
         ".endc",
         ".end",

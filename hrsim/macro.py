@@ -15,6 +15,14 @@ CLOCK_OHMS = 200
 DOUT_LOAD = "20f"
 GMIN = 1e-12
 
+# Largest time step of a macro transient outside a hold. The extracted array
+# and the periphery split every fast node into capacitors of a few fF, and
+# the truncation check allows steps of about a third of an edge, so with the
+# 1 ns default ngspice stepped 0.6 to 1 ns over the rise of sae and over
+# whole amplifier decisions, which then settled either way (design notes
+# 12.5). 0.2 ns puts at least three steps on every edge of sae.
+STEP_CAP = 0.2e-9
+
 CHECKER = 0xAAAA
 INVERSE = 0x5555
 ALL_ONE = 0xFFFF
@@ -148,6 +156,11 @@ def core_instance():
     loads = [f"Cdout{c} dout{c} 0 {DOUT_LOAD}" for c in range(COLUMNS)]
     return "\n".join(lines + ["", "* next-stage load on every output"]
                      + loads)
+
+
+def tran(stop, step=1e-9, cap=STEP_CAP):
+    """The tran line of a macro transient to STOP seconds."""
+    return f"tran {step * 1e9:g}n {stop * 1e9:.3f}n 0 {cap * 1e9:g}n"
 
 
 def options(gmin=GMIN):

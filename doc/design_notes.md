@@ -144,7 +144,7 @@ replaced by it.
 |---|---|---|---|
 | 11.1 | With the first cut's sense path, samples 8 and 12 at ss misread stored 1s (2 and 6 bits) at the trimmed code 0 | not analysed; found at the default charge tolerance, so it may be a step effect (12) | that sense path is replaced; not run again |
 | 11.2 | With the first cut's sense path, the margin runs of samples 6, 9, 16 and 25 at ss stopped because sae did not rise within 15 ns of a read | not analysed; the trip latch can settle in its set state when ngspice steps over a clock edge (12.2), and the first-cut replica sat 0.13 V under a written 1 | that sense path is replaced; not run again |
-| 11.3 | Samples 2 and 4 at ss misread stored 0s, as in CI | ngspice stepped over the amplifier decision (12.4) | open (sense_margin, mismatch_record) |
+| 11.3 | Samples 2 and 4 at ss misread stored 0s, as in CI | ngspice stepped over the amplifier decision (12.4) | the step cap of 12.5, with which their CI decks read every bit right |
 
 ## 12 Step control
 
@@ -157,7 +157,9 @@ sampled amplifier in place.
 | 12.1 | rw at ss read 43 stored-0 bits as 1, while sixteen amplifiers alone read right | the default charge tolerance of 10 fC is larger than the whole charge of an amplifier node of a few fF, so the truncation check never limited the step there. One accepted 0.8 ns step held sae, the tail and the whole latch decision, and Newton settled the latch in either state | chgtol 3e-15 in both configurations. The decision then takes 35 to 50 ps steps, and rw at ss read every bit right at 1, 2 and 3 fC and with trtol 1; its 130 cycles took 1111 s at 1 fC and 1464 s with trtol 1, against 573 s at the default. At 5 fC one decision still fell inside one step |
 | 12.2 | With tanh edges in place of the PWL ramps, every read at ff returned 0 | the trip latch of hr_timing is a NOR pair that is bistable while rd_n is low. Without the breakpoints of the clock ramp ngspice stepped 0.5 ns over the clock edge and the latch settled set, so sae rose at the edge and cut the read pulse | the PWL ramps stay. The tanh edges had cut 44% of the time points of an idle cycle |
 | 12.3 | The static comparator tried in place of the StrongARM (a decision that no step can flip) read wrong at the top taps and took up to 3 ns at the lowest tap at ss | with regular PMOS mirror loads the NMOS pair fell into triode above 0.7 of vdd, and with lvt loads and summed mirrors each amplifier drew 20 to 50 uA while sae was high | dropped; the sampled StrongARM stays, with the step control of 12.1 |
-| 12.4 | In a clean-clone CI run of the sampled sense path (commit 6358cc5, stopped 46 minutes in), margin samples 2 and 4 at ss read one and three stored 0s as 1, with rbl 0.7 V above vref | ngspice took 1 ns steps up to sae at 0.46 V and then accepted one 0.7 ns step over the whole decision, so the 3 fC tolerance of 12.1 does not hold every decision; the same run resolved other reads in 60 ps steps | open (sense_margin in signoff/pending); 1 fC costs about 1.35 times the time points of 3 fC, which CI cannot carry |
+| 12.4 | In a clean-clone CI run of the sampled sense path (commit 6358cc5, stopped 46 minutes in), margin samples 2 and 4 at ss read one and three stored 0s as 1, with rbl 0.7 V above vref | ngspice took 1 ns steps up to sae at 0.46 V and then accepted one 0.7 ns step over the whole decision, so the 3 fC tolerance of 12.1 does not hold every decision; the same run resolved other reads in 60 ps steps | the step cap of 12.5; 1 fC also resolves it but costs about 1.3 times the time points of 3 fC |
+| 12.5 | The decks of 12.4 misread again with the default charge tolerance and an ideal copy of each amplifier's differential output and of sae driven onto 1 pF (13 and 21 stored 0s), and with the probes at 3 fC (sample 4, 7 stored 0s) | the truncation check allows steps of about a third of an edge, relative to each charge, so a large probe capacitor does not tighten it. A plot of the internal nodes of a misreading amplifier at ss showed sae rising from 0 to vdd in two steps of 0.6 and 0.9 ns, and dia, dib, outp and outn moving in the same two steps, the fast fall of dia pulling outp down through the gate-source capacitance of XNLA | every macro transient caps its step at 0.2 ns (hrsim/macro.py, benches/array.sp) and the charge tolerance is back at its default; runs with holds, whose step cannot be capped, keep 3 fC. On the CI decks of ss samples 2 and 4 this read every bit right with 9180 and 9151 time points, against 8862 and 8668 at 3 fC with 1 ns steps; 1 fC (11370 points), trtol 3 (13135) and the cap at 3 fC (11260) also read them right. rw at ss read every bit right with 13603 points against 11731; gear integration took 37% more points on the testmode deck and was dropped |
+| 12.6 | Read timing was optimistic with 1 ns steps: access at ss was 4.79 ns with 3 fC and 1 ns steps, 6.15 ns with the 0.2 ns cap, and 6.07 ns with a 0.02 ns cap and 1 fC (access deck at ss, run by hand on the extracted array), and the sae crossing of one read moved by 0.27 ns between step settings | coarse steps over the replica fall and the sae edge | the figures in README section 4 and doc/crossings.md are from runs with the cap; the access row keeps 1.85 ns to its 8 ns limit |
 
 Findings made at the default charge tolerance before 12.1, 5.1 (two all-0
 words at code 8 at ss), 8.11 and the four mismatch samples at ss in which
