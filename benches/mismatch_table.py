@@ -97,10 +97,10 @@ def main():
         "# huiretain margin under mismatch",
         "",
         f"The margin bench ran on seeded mismatch samples, outside CI, by "
-        f"{run} on {datetime.date.today().isoformat()}, on the extracted",
-        "array and the schematic periphery. A sample is named by its seed,",
-        "and samples 1 to 5 are those of the sense_margin row in CI. A",
-        "sample meets the row at 100 mV or more",
+        f"{run} on {datetime.date.today().isoformat()}, on the extracted "
+        "array and the schematic periphery.",
+        "A sample is named by its seed, and samples 1 to 5 are those of the",
+        "sense_margin row in CI. A sample meets the row at 100 mV or more",
         "with no read error. A run that stopped with an error is listed as",
         "failed, one that was stopped before its figures as unfinished, and",
         "one that the sweep never reached as not started.",

@@ -109,14 +109,14 @@ yet name the pending item that holds them.
      - serious
      - hr_sa samples both inputs onto equal plates before its tail turns
        on, so the kick stays inside the amplifier. The close race seen in
-       the whole macro was a step-control effect (design notes 12.1), and
-       the benches now run with a 3 fC charge tolerance. Two margin samples
-       at ss still misread where ngspice stepped over the decision (12.4).
-       The decks without trim run at the centre code 8, and the margin
-       bench counts a misread cell with no margin
+       the whole macro was a step-control effect (design notes 12.1, 12.4
+       and 12.5): every macro transient now caps its step at 0.2 ns, and
+       all 25 margin samples of the CI run read every bit right. The decks
+       without trim run at the centre code 8, and the margin bench counts
+       a misread cell with no margin
      - sa block bench with real rbl and vref loads at taps 14, 23 and 31,
        with solid words at vdd and at 0 V; rw at every corner; margin
-       bench (read_errors); pending (sense_margin)
+       bench (read_errors)
    * - W2
      - The replica needs 6 ns to trip at ss while a fresh 1 falls in 2 ns,
        so access is 7.04 ns and every trim lands on code 0
@@ -139,8 +139,8 @@ yet name the pending item that holds them.
      - lvt input pair and 4 fF lift plates; the amplifier decides every
        input of 25 mV or more at taps 14, 23 and 31 at tt, ss, ff and the
        six crossings of doc/crossings.md,
-       within 1.49 ns at tap 14 at ss (2.30 ns with low passives) and
-       0.94 ns elsewhere
+       within 1.48 ns at tap 14 at ss (2.31 ns with low passives) and
+       0.93 ns elsewhere, with the 0.2 ns step cap
      - sa block bench at the end taps and the middle at every corner
    * - S2
      - A tenth of a string segment is shorter than one res_high_po head,
@@ -152,9 +152,10 @@ yet name the pending item that holds them.
      - The CI minutes do not add up without a budget for every bench
      - serious
      - retention from spaced reads in one transient per polarity, the trim
-       run reused as the margin run at tt, and rw at 98 cycles; the 3 fC
-       charge tolerance costs about 1.6 times per cycle, so the aim is not
-       met (pending ci_time)
+       run reused as the margin run at tt, and rw at 98 cycles; the 0.2 ns
+       step cap costs about as much as the 3 fC tolerance it replaced, and
+       the whole run took 5020 s, so the aim is not met after three
+       recorded attempts (design notes 9.6, pending ci_time)
      - the README's table of core-minutes per bench and the CI wall time
    * - S4
      - The guard drifts inside each supply range, and range 0 is never

@@ -115,3 +115,27 @@ def test_reads_of_a_missing_output_print_no_figure(tmp_path):
     found, text = simulate(tmp_path, read_body([0b001], columns=3))
     assert "errors" not in found
     assert "guard: 1 measurements failed, so no figure" in text
+
+
+def test_macro_runs_cap_their_step_and_hold_runs_keep_3fc():
+    from hrsim.command import HELD_OPTIONS, deck
+    from hrsim.macro import Cycle
+
+    reads = [Cycle("idle"), Cycle("write", data=1), Cycle("read")]
+    _, text = deck("* header", "cells.spice", reads, 1e-12, "t")
+    assert "\ntran 1n 100.000n 0 0.2n\n" in text
+    assert HELD_OPTIONS not in text
+
+    held = reads[:2] + [Cycle("hold", hold=1e-6), Cycle("read")]
+    _, text = deck("* header", "cells.spice", held, 1e-12, "t")
+    assert "\ntran 1n 1100.000n 0 5n\n" in text   # a 1 us hold: 5 ns
+    assert HELD_OPTIONS in text
+
+
+def test_generated_decks_cap_their_step():
+    for name in ("rw", "access", "power", "testmode"):
+        text = (pathlib.Path(__file__).resolve().parent.parent / "benches"
+                / f"{name}.sp").read_text()
+        lines = [line for line in text.split("\n")
+                 if line.startswith("tran ")]
+        assert len(lines) == 1 and lines[0].endswith(" 0 0.2n"), name

@@ -29,24 +29,23 @@ test mode.
 ## 2 Results
 
 The figures below come from the `signoff run` of .ci/run on a clean clone
-of commit 9996e57 (signoff 1.6c, 8 cores, 5327 s of wall time). Every bench
+of commit 1976b99 (signoff 1.6c, 8 cores, 5020 s of wall time). Every bench
 of the macro ran on the drawn array, extracted with its wire capacitance,
 and on the schematic periphery with junction areas, with the sampled sense
-path and a 3 fC charge tolerance (design notes 12). That run ended
-SIGNOFF OPEN for huiretain and SIGNOFF PASS for hr_array. The rows without a
-figure have no bench yet and stand in signoff/pending, and so does
-sense_margin, for two samples at ss that ngspice misread.
+path and every macro transient's step capped at 0.2 ns (design notes 12.5).
+That run ended SIGNOFF OPEN for huiretain and SIGNOFF PASS for hr_array.
+The rows without a figure have no bench yet and stand in signoff/pending.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
 | function_typical (rw.errors) | at most 0 bits | 0 | tt | met, extracted array |
 | checkerboard (rw.errors) | at most 0 bits | 0 | every corner | met, extracted array |
-| retention (retention_us) | at least 10 us | 17850 | ff | met, extracted array |
-| retention_stretch | at least 25 us | 17850 | ff | met, extracted array |
-| access_time (access_ns) | at most 8 ns | 4.79 | ss | met, extracted array |
-| sense_margin (margin_mv), 5 samples | at least 100 mV | 0 (misread) | ss samples 2 and 4 | pending, extracted array |
+| retention (retention_us) | at least 10 us | 17848 | ff | met, extracted array |
+| retention_stretch | at least 25 us | 17848 | ff | met, extracted array |
+| access_time (access_ns) | at most 8 ns | 6.15 | ss | met, extracted array |
+| sense_margin (margin_mv), 5 samples | at least 100 mV | 412.0 | ss sample 3 | met, extracted array |
 | testmode (pass_flag) | at least 1 | 1 | every corner | met, extracted array |
-| power (power_uw) | at most 500 uW | 484.5 | tt | met, extracted array |
+| power (power_uw) | at most 500 uW | 487.9 | tt | met, extracted array |
 | park_stability (phase_margin_deg) | at least 60 deg | 84.2 | ss | met, schematic |
 | far_corner_read (array.errors), hr_array alone | at most 0 bits | 0 | tt, ss, ff | met, extracted array |
 | model_flag, model_agreement | | none | | pending, no model yet |
@@ -54,32 +53,33 @@ sense_margin, for two samples at ss that ngspice misread.
 | flow_violations, slack_slow, slack_fast | | none | | pending, no flow yet |
 
 Every sample trimmed at the tester condition (1.80 V, 27 C) to a code
-between 4 and 8 of the 16 (tt 6, ss 7 and 8, ff 4 and 5, sf 5, fs 8), so
-each lies at least four codes from either end of the range, and the decks
-without trim run at the centre code 8. The worst sense margin of each
-corner, over the samples that read every bit right, was 393.7 mV at ss
-(sample 1), 714.0 at sf, 736.8 at fs, 788.0 at tt and 933.7 mV at ff. Samples 2 and 4 at
-ss read one and three stored 0s as 1 in the margin run. The misread bit
-of sample 2 had rbl 0.7 V above vref at the decision, which ngspice
-stepped over in one 0.7 ns step (design notes 12.4). The retention bench held
-worst data (a stored 1) on row 15 of every column, and a tenfold lower
-gmin moved the result by 1.92%. Both planted faults were caught: the
-park-loop slip fails park_stability at fs (56.4 deg) and the broken replica
-contact fails LVS.
+between 4 and 8 of the 16 (tt 6 and 7, ss 7 and 8, ff 4 and 5, sf 5, fs 7
+and 8), so each lies at least four codes from either end of the range, and
+the decks without trim run at the centre code 8. All 25 margin samples
+read every bit right, and the worst sense margin of each corner was
+412.0 mV at ss (sample 3), 698.1 at sf, 732.3 at fs, 745.3 at tt and
+935.0 mV at ff. A margin from these settings carries about 10% of step
+error (design notes 12.5). The two ss samples that misread in the run
+before, with a 3 fC charge tolerance and 1 ns steps, read right. Access at
+ss is 6.15 ns against 4.79 ns in that run, which stepped over the replica
+fall and the sae edge (design notes 12.6). The retention bench held worst
+data (a stored 1) on row 15 of every column, and a tenfold lower gmin moved
+the result by 1.92%. Both planted faults were caught: the park-loop slip
+fails park_stability at fs (56.4 deg) and the broken replica contact fails
+LVS.
 
 The hr_sa block bench, run outside CI through `signoff sim` at tt, ss and
-ff on the schematic periphery of commit 6358cc5 (the same hr_sa and hr_ref
-as the CI run), with the real hr_ref, sixteen loaded columns and solid
-words at vdd and at 0 V,
-decided every input of 25 mV or more at taps 14, 23 and 31 at tt, ss and
-ff, with offsets within 6.6 mV and decision delays of at most 1.49 ns at
-ss (tap 14) and 0.82 ns at tt and ff. The shortest bench of every block
-was also run once at the crossings of the specification's ranges
-(`make crossings`, doc/crossings.md), and all 84 conditions were met.
-The seeded margin sweep of the sampled sense path (doc/mismatch.md) ran
-outside CI, two samples at a time for each of ss and ff, and was stopped
-after six samples of each: all six at ff and four at ss met the row, and
-samples 2 and 4 at ss missed it as in CI. The other 48 samples were not run.
+ff on the schematic periphery of commit 1976b99 (the CI run's netlists and
+settings), with the real hr_ref, sixteen loaded columns and solid words at
+vdd and at 0 V, decided every input of 25 mV or more at taps 14, 23 and 31
+at tt, ss and ff, with offsets within 4.7 mV and decision delays of at most
+1.48 ns at ss (tap 14), 0.93 ns elsewhere at ss and 0.83 ns at tt and ff.
+The shortest bench of every block was also run once at the crossings of
+the specification's ranges on the same commit (`make crossings`,
+doc/crossings.md), and all 84 conditions were met.
+doc/mismatch.md still holds the partial sweep of the run before, with the
+3 fC charge tolerance and 1 ns steps; its samples 2 and 4 at ss are the
+two that misread there and read right with the step cap.
 
 ## 3 Layout
 
@@ -115,29 +115,30 @@ via3, which cover every cell.
 
 Each bench's cost below is the sum of its ngspice runs in the CI run of
 section 2, each from the creation of its deck to the last write of its log,
-while up to eight runs shared the eight cores. A whole-macro cycle costs
-about 1.6 times as much as in the run before the 3 fC charge tolerance
-(design notes 9.4), and every ngspice run of the macro holds 1.8 GB.
+while up to eight runs shared the eight cores. Every ngspice run of the
+macro holds 1.8 GB.
 
 | Bench | ngspice runs | Core-minutes | Longest run (min) |
 |---|---|---|---|
-| margin | 45 | 370.8 | 8.9 |
-| testmode | 5 | 135.7 | 27.4 |
-| rw | 5 | 58.9 | 12.0 |
-| retention | 4 | 39.3 | 10.8 |
-| power | 1 | 2.6 | 2.6 |
-| access | 1 | 0.9 | 0.9 |
+| margin | 45 | 333.5 | 8.2 |
+| testmode | 5 | 144.1 | 29.5 |
+| rw | 5 | 50.8 | 10.5 |
+| retention | 4 | 38.2 | 10.7 |
+| power | 1 | 2.5 | 2.5 |
+| access | 1 | 1.0 | 1.0 |
 | park | 5 | 0.1 | 0.0 |
 | hr_array (DRC, LVS, extraction, bench, fault) | | about 1 | |
-| Total | | 608 | |
+| Total | | 570 | |
 
-The whole run took 5327 s, above the 30 minutes that CI aims at and above
-the 45-minute aim of this stage, so ci_time stands in signoff/pending.
-signoff starts the runs in the order of the locked rows, so the five
-testmode runs (about 27 minutes each) start after the last margin run and
-form the tail. During that tail a seeded margin sweep ran beside CI at
-nice 19 on the cores that CI left free (section 2). The block benches
-are not run by `signoff run`, because no row uses them.
+The whole run took 5020 s, above the 30 minutes that CI aims at and above
+the 45-minute aim of this stage, so ci_time stands in signoff/pending with
+that figure and its three recorded attempts (design notes 9.6). The
+locked rows need about 5,000 whole-macro cycles, at about 7 s of CPU each
+(about 55 ms per time point and 50 to 290 time points per cycle), so a
+machine with two cores would take more than four hours. signoff starts the
+runs in the order of the locked rows, so the five testmode runs (about 29
+minutes each) start after the last margin run and form the tail. The
+block benches are not run by `signoff run`, because no row uses them.
 
 ## 5 Running
 

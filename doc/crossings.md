@@ -4,7 +4,7 @@
 
 The shortest bench of every block was run once, outside CI, at the
 crossings of the specification's process, supply, temperature and
-passive ranges by `python3 crossings/run.py` on 2026-12-25, on the
+passive ranges by `python3 crossings/run.py` on 2026-12-26, on the
 schematic blocks and the extracted array. The condition beside each
 figure is the specification's limit where a row holds it and the
 block's design target elsewhere.
@@ -13,87 +13,87 @@ block's design target elsewhere.
 
 | Case | Bench | Condition | Figure | Verdict |
 |---|---|---|---|---|
-| slow and cold (ss, 1.62 V, 0 C, res and cap high) | cell | written1_v >= 0.7 | 0.8946 | works |
-| slow and cold (ss, 1.62 V, 0 C, res and cap high) | cell | written0_v <= 0.1 | -0.02655 | works |
-| slow and cold (ss, 1.62 V, 0 C, res and cap high) | wdrv | write0_ns <= 1 | 0.1966 | works |
-| slow and cold (ss, 1.62 V, 0 C, res and cap high) | wdrv | write1_ns <= 1 | 0.1904 | works |
+| slow and cold (ss, 1.62 V, 0 C, res and cap high) | cell | written1_v >= 0.7 | 0.8949 | works |
+| slow and cold (ss, 1.62 V, 0 C, res and cap high) | cell | written0_v <= 0.1 | -0.02612 | works |
+| slow and cold (ss, 1.62 V, 0 C, res and cap high) | wdrv | write0_ns <= 1 | 0.1982 | works |
+| slow and cold (ss, 1.62 V, 0 C, res and cap high) | wdrv | write1_ns <= 1 | 0.1925 | works |
 | slow and cold (ss, 1.62 V, 0 C, res and cap high) | wdrv | 0.35 <= park_ratio <= 0.65 | 0.4495 | works |
 | slow and cold (ss, 1.62 V, 0 C, res and cap high) | park | phase_margin_deg >= 60 | 84.19 | works |
 | slow and cold (ss, 1.62 V, 0 C, res and cap high) | sa | errors_low <= 0 | 0 | works |
 | slow and cold (ss, 1.62 V, 0 C, res and cap high) | sa | errors_mid <= 0 | 0 | works |
 | slow and cold (ss, 1.62 V, 0 C, res and cap high) | sa | errors_high <= 0 | 0 | works |
-| slow and cold (ss, 1.62 V, 0 C, res and cap high) | sa | delay_mid_ns <= 1 | 0.8755 | works |
+| slow and cold (ss, 1.62 V, 0 C, res and cap high) | sa | delay_mid_ns <= 1 | 0.8871 | works |
 | slow and cold (ss, 1.62 V, 0 C, res and cap high) | ref | tap_failures <= 0 | 0 | works |
-| slow and cold (ss, 1.62 V, 0 C, res and cap high) | timing | rwl_margin >= 1 | 4.037 | works |
-| slow and cold (ss, 1.62 V, 0 C, res and cap high) | timing | wwl_margin >= 1 | 5.897 | works |
-| slow and cold (ss, 1.62 V, 0 C, res and cap high) | access | access_ns <= 8 | 4.795 | works |
+| slow and cold (ss, 1.62 V, 0 C, res and cap high) | timing | rwl_margin >= 1 | 3.963 | works |
+| slow and cold (ss, 1.62 V, 0 C, res and cap high) | timing | wwl_margin >= 1 | 5.882 | works |
+| slow and cold (ss, 1.62 V, 0 C, res and cap high) | access | access_ns <= 8 | 6.147 | works |
 | fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | cell | written1_v >= 0.7 | 1.094 | works |
-| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | cell | written0_v <= 0.1 | -0.03444 | works |
-| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | wdrv | write0_ns <= 1 | 0.1499 | works |
-| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | wdrv | write1_ns <= 1 | 0.1331 | works |
+| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | cell | written0_v <= 0.1 | -0.03443 | works |
+| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | wdrv | write0_ns <= 1 | 0.1526 | works |
+| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | wdrv | write1_ns <= 1 | 0.1285 | works |
 | fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | wdrv | 0.35 <= park_ratio <= 0.65 | 0.5297 | works |
 | fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | park | phase_margin_deg >= 60 | 85.74 | works |
 | fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | sa | errors_low <= 0 | 0 | works |
 | fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | sa | errors_mid <= 0 | 0 | works |
 | fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | sa | errors_high <= 0 | 0 | works |
-| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | sa | delay_mid_ns <= 1 | 0.6223 | works |
+| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | sa | delay_mid_ns <= 1 | 0.6319 | works |
 | fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | ref | tap_failures <= 0 | 0 | works |
-| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | timing | rwl_margin >= 1 | 8.154 | works |
-| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | timing | wwl_margin >= 1 | 6.7 | works |
-| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | access | access_ns <= 8 | 1.935 | works |
-| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | cell | written1_v >= 0.7 | 0.9547 | works |
-| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | cell | written0_v <= 0.1 | -0.03426 | works |
-| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | wdrv | write0_ns <= 1 | 0.1949 | works |
-| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | wdrv | write1_ns <= 1 | 0.1549 | works |
+| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | timing | rwl_margin >= 1 | 8.114 | works |
+| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | timing | wwl_margin >= 1 | 6.709 | works |
+| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | access | access_ns <= 8 | 1.988 | works |
+| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | cell | written1_v >= 0.7 | 0.9546 | works |
+| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | cell | written0_v <= 0.1 | -0.03458 | works |
+| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | wdrv | write0_ns <= 1 | 0.1985 | works |
+| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | wdrv | write1_ns <= 1 | 0.1531 | works |
 | fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | wdrv | 0.35 <= park_ratio <= 0.65 | 0.5694 | works |
 | fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | park | phase_margin_deg >= 60 | 84.25 | works |
 | fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | sa | errors_low <= 0 | 0 | works |
 | fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | sa | errors_mid <= 0 | 0 | works |
 | fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | sa | errors_high <= 0 | 0 | works |
-| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | sa | delay_mid_ns <= 1 | 0.7705 | works |
+| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | sa | delay_mid_ns <= 1 | 0.7752 | works |
 | fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | ref | tap_failures <= 0 | 0 | works |
-| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | timing | rwl_margin >= 1 | 6.606 | works |
-| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | timing | wwl_margin >= 1 | 6.345 | works |
-| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | access | access_ns <= 8 | 3.482 | works |
-| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | cell | written1_v >= 0.7 | 1.367 | works |
-| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | cell | written0_v <= 0.1 | -0.03152 | works |
-| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | wdrv | write0_ns <= 1 | 0.1074 | works |
-| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | wdrv | write1_ns <= 1 | 0.1143 | works |
+| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | timing | rwl_margin >= 1 | 6.591 | works |
+| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | timing | wwl_margin >= 1 | 6.358 | works |
+| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | access | access_ns <= 8 | 3.54 | works |
+| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | cell | written1_v >= 0.7 | 1.366 | works |
+| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | cell | written0_v <= 0.1 | -0.0322 | works |
+| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | wdrv | write0_ns <= 1 | 0.113 | works |
+| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | wdrv | write1_ns <= 1 | 0.1183 | works |
 | slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | wdrv | 0.35 <= park_ratio <= 0.65 | 0.4458 | works |
 | slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | park | phase_margin_deg >= 60 | 84.5 | works |
 | slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | sa | errors_low <= 0 | 0 | works |
 | slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | sa | errors_mid <= 0 | 0 | works |
 | slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | sa | errors_high <= 0 | 0 | works |
-| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | sa | delay_mid_ns <= 1 | 0.4986 | works |
+| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | sa | delay_mid_ns <= 1 | 0.5019 | works |
 | slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | ref | tap_failures <= 0 | 0 | works |
-| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | timing | rwl_margin >= 1 | 8.579 | works |
-| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | timing | wwl_margin >= 1 | 7.591 | works |
-| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | access | access_ns <= 8 | 1.464 | works |
+| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | timing | rwl_margin >= 1 | 8.544 | works |
+| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | timing | wwl_margin >= 1 | 7.611 | works |
+| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | access | access_ns <= 8 | 1.473 | works |
 | passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | cell | written1_v >= 0.7 | 1.428 | works |
 | passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | cell | written0_v <= 0.1 | -0.03326 | works |
-| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | wdrv | write0_ns <= 1 | 0.1149 | works |
-| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | wdrv | write1_ns <= 1 | 0.09965 | works |
+| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | wdrv | write0_ns <= 1 | 0.115 | works |
+| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | wdrv | write1_ns <= 1 | 0.1046 | works |
 | passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | wdrv | 0.35 <= park_ratio <= 0.65 | 0.5589 | works |
 | passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | park | phase_margin_deg >= 60 | 86.13 | works |
 | passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | sa | errors_low <= 0 | 0 | works |
 | passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | sa | errors_mid <= 0 | 0 | works |
 | passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | sa | errors_high <= 0 | 0 | works |
-| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | sa | delay_mid_ns <= 1 | 0.4892 | works |
+| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | sa | delay_mid_ns <= 1 | 0.494 | works |
 | passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | ref | tap_failures <= 0 | 0 | works |
-| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | timing | rwl_margin >= 1 | 8.7 | works |
-| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | timing | wwl_margin >= 1 | 7.629 | works |
-| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | access | access_ns <= 8 | 1.346 | works |
-| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | cell | written1_v >= 0.7 | 0.9011 | works |
+| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | timing | rwl_margin >= 1 | 8.688 | works |
+| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | timing | wwl_margin >= 1 | 7.636 | works |
+| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | access | access_ns <= 8 | 1.385 | works |
+| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | cell | written1_v >= 0.7 | 0.901 | works |
 | passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | cell | written0_v <= 0.1 | -0.03322 | works |
-| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | wdrv | write0_ns <= 1 | 0.1966 | works |
-| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | wdrv | write1_ns <= 1 | 0.1904 | works |
+| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | wdrv | write0_ns <= 1 | 0.1982 | works |
+| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | wdrv | write1_ns <= 1 | 0.1925 | works |
 | passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | wdrv | 0.35 <= park_ratio <= 0.65 | 0.4495 | works |
 | passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | park | phase_margin_deg >= 60 | 84.19 | works |
 | passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | sa | errors_low <= 0 | 0 | works |
 | passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | sa | errors_mid <= 0 | 0 | works |
 | passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | sa | errors_high <= 0 | 0 | works |
-| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | sa | delay_mid_ns <= 1 | 0.8397 | works |
+| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | sa | delay_mid_ns <= 1 | 0.8487 | works |
 | passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | ref | tap_failures <= 0 | 0 | works |
-| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | timing | rwl_margin >= 1 | 3.938 | works |
-| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | timing | wwl_margin >= 1 | 5.895 | works |
-| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | access | access_ns <= 8 | 4.767 | works |
+| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | timing | rwl_margin >= 1 | 3.856 | works |
+| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | timing | wwl_margin >= 1 | 5.888 | works |
+| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | access | access_ns <= 8 | 6.235 | works |

@@ -118,17 +118,19 @@ default charge tolerance of 10 fC until 12.1.
 | 9.3 | The block benches printed nothing in the CI run | `signoff run` runs only the benches that a row uses | they run through `signoff sim` and make crossings |
 | 9.4 | A whole-macro cycle costs about 1.6 times as much as before | the 3 fC charge tolerance of 12.1 resolves every fast edge of the periphery, about 1.4 times the time points and more Newton iterations | rw reads solid words in alternate rows (98 cycles instead of 130); the tanh edges that would have cut the idle cycles were dropped (12.2); open (ci_time) |
 | 9.5 | A margin sweep started beside CI made every trim run of CI exit with signal 9 | each ngspice run of the macro holds 1.8 GB, and sixteen runs overfilled the 24 GB of the machine, so the kernel ended runs of both | CI was started again alone; a sweep beside CI runs at most four samples at a time, at nice 19 and with its OOM score raised, so that the kernel ends its runs first |
+| 9.6 | The clean-clone run of 1976b99 took 5020 s on 8 cores (570 core-minutes), still above the 45-minute aim | a 440 ns piece of the rw deck at tt, run with rusage, took 14553 Newton iterations over 3316 time points, 60% of the time in device evaluation and 27% in KLU factoring, about 55 ms per point; an idle cycle takes about 50 points, a write or read of rw about 125, and a testmode cycle about 70 idle and 290 active, where the sequencer drives the macro through XSPICE bridges; the locked rows need 45 margin runs of 66 cycles, five testmode runs of 265 cycles and about 700 other cycles | three attempts are recorded: spaced-read retention and the tt trim run reused as the margin run (9.1), rw at 98 cycles with tanh edges tried (9.4, 12.2), and gear integration (37% more points on the testmode deck, dropped) with the step cap that replaced the 3 fC tolerance at about equal cost (12.5). The aim is not met; ci_time stays in signoff/pending with 5020 s |
 
 ## 10 Corner crossings
 
 doc/crossings.md holds the shortest bench of every block at the crossings
 of the specification's ranges, from `make crossings` on the sampled sense
-path with the 3 fC charge tolerance. All 84 conditions were met.
+path with the 0.2 ns step cap of 12.5 (commit 1976b99). All 84 conditions
+were met, as they were with the 3 fC charge tolerance and 1 ns steps.
 
 | # | Failure | Cause | Fix |
 |---|---|---|---|
-| 10.1 | With the first cut's sense path, access was 8.08 ns with ss devices at 1.62 V, 0 C and res and cap low, against 8 ns | vrep, a diode over a res_high_po, fell when a low resistor drew more current, and the replica, already the slowest part of a read, tripped later | the inverter detector trips at a share of vdd (8.7); access is now 4.77 ns at that crossing and 4.79 ns at ss |
-| 10.2 | The hr_sa bench misread 23 inputs at tap 14 with ss devices and res and cap low | the 2 fF lift plates scale with the MIM corner while the gates of the pair do not, so at cap low the lift no longer brought the pair out of weak inversion at the lowest tap | lift plates of 4 fF. Tap 14 now decides in 2.30 ns at that crossing and 1.49 ns at ss, for 9 uW more at tt (484.5 uW) |
+| 10.1 | With the first cut's sense path, access was 8.08 ns with ss devices at 1.62 V, 0 C and res and cap low, against 8 ns | vrep, a diode over a res_high_po, fell when a low resistor drew more current, and the replica, already the slowest part of a read, tripped later | the inverter detector trips at a share of vdd (8.7); access was 4.77 ns at that crossing and 4.79 ns at ss with 1 ns steps, and is 6.24 and 6.15 ns with the step cap (12.6) |
+| 10.2 | The hr_sa bench misread 23 inputs at tap 14 with ss devices and res and cap low | the 2 fF lift plates scale with the MIM corner while the gates of the pair do not, so at cap low the lift no longer brought the pair out of weak inversion at the lowest tap | lift plates of 4 fF. Tap 14 now decides in 2.31 ns at that crossing and 1.48 ns at ss, for 9 uW more at tt (484.5 uW, 487.9 uW with the step cap) |
 
 ## 11 Margin under mismatch
 
@@ -158,10 +160,33 @@ sampled amplifier in place.
 | 12.2 | With tanh edges in place of the PWL ramps, every read at ff returned 0 | the trip latch of hr_timing is a NOR pair that is bistable while rd_n is low. Without the breakpoints of the clock ramp ngspice stepped 0.5 ns over the clock edge and the latch settled set, so sae rose at the edge and cut the read pulse | the PWL ramps stay. The tanh edges had cut 44% of the time points of an idle cycle |
 | 12.3 | The static comparator tried in place of the StrongARM (a decision that no step can flip) read wrong at the top taps and took up to 3 ns at the lowest tap at ss | with regular PMOS mirror loads the NMOS pair fell into triode above 0.7 of vdd, and with lvt loads and summed mirrors each amplifier drew 20 to 50 uA while sae was high | dropped; the sampled StrongARM stays, with the step control of 12.1 |
 | 12.4 | In a clean-clone CI run of the sampled sense path (commit 6358cc5, stopped 46 minutes in), margin samples 2 and 4 at ss read one and three stored 0s as 1, with rbl 0.7 V above vref | ngspice took 1 ns steps up to sae at 0.46 V and then accepted one 0.7 ns step over the whole decision, so the 3 fC tolerance of 12.1 does not hold every decision; the same run resolved other reads in 60 ps steps | the step cap of 12.5; 1 fC also resolves it but costs about 1.3 times the time points of 3 fC |
-| 12.5 | The decks of 12.4 misread again with the default charge tolerance and an ideal copy of each amplifier's differential output and of sae driven onto 1 pF (13 and 21 stored 0s), and with the probes at 3 fC (sample 4, 7 stored 0s) | the truncation check allows steps of about a third of an edge, relative to each charge, so a large probe capacitor does not tighten it. A plot of the internal nodes of a misreading amplifier at ss showed sae rising from 0 to vdd in two steps of 0.6 and 0.9 ns, and dia, dib, outp and outn moving in the same two steps, the fast fall of dia pulling outp down through the gate-source capacitance of XNLA | every macro transient caps its step at 0.2 ns (hrsim/macro.py, benches/array.sp) and the charge tolerance is back at its default; runs with holds, whose step cannot be capped, keep 3 fC. On the CI decks of ss samples 2 and 4 this read every bit right with 9180 and 9151 time points, against 8862 and 8668 at 3 fC with 1 ns steps; 1 fC (11370 points), trtol 3 (13135) and the cap at 3 fC (11260) also read them right. rw at ss read every bit right with 13603 points against 11731; gear integration took 37% more points on the testmode deck and was dropped |
+| 12.5 | The decks of 12.4 misread again with the default charge tolerance and an ideal copy of each amplifier's differential output and of sae driven onto 1 pF (13 and 21 stored 0s), and with the probes at 3 fC (sample 4, 7 stored 0s) | the truncation check allows steps of about a third of an edge, relative to each charge, so a large probe capacitor does not tighten it. A plot of the internal nodes of a misreading amplifier at ss showed sae rising from 0 to vdd in two steps of 0.6 and 0.9 ns, and dia, dib, outp and outn moving in the same two steps, the fast fall of dia pulling outp down through the gate-source capacitance of XNLA | every macro transient caps its step at 0.2 ns (hrsim/macro.py, benches/array.sp) and the charge tolerance is back at its default; runs with holds, whose step cannot be capped, keep 3 fC. On the CI decks of ss samples 2 and 4 this read every bit right with 9180 and 9151 time points, against 8862 and 8668 at 3 fC with 1 ns steps; 1 fC (11370 points), trtol 3 (13135) and the cap at 3 fC (11260) also read them right. rw at ss read every bit right with 13603 points against 11731; gear integration took 37% more points on the testmode deck and was dropped. The worst margin of the sample 4 deck (code 8) was 563 mV with the cap, 512 mV with a 0.05 ns cap and 1 fC (30617 points) and 464 to 538 mV with the other settings, so a margin from the CI settings carries about 10% of step error |
 | 12.6 | Read timing was optimistic with 1 ns steps: access at ss was 4.79 ns with 3 fC and 1 ns steps, 6.15 ns with the 0.2 ns cap, and 6.07 ns with a 0.02 ns cap and 1 fC (access deck at ss, run by hand on the extracted array), and the sae crossing of one read moved by 0.27 ns between step settings | coarse steps over the replica fall and the sae edge | the figures in README section 4 and doc/crossings.md are from runs with the cap; the access row keeps 1.85 ns to its 8 ns limit |
 
 Findings made at the default charge tolerance before 12.1, 5.1 (two all-0
 words at code 8 at ss), 8.11 and the four mismatch samples at ss in which
 sae never rose (section 11), may be step effects rather than circuit
 failures. They were not run again to tell which.
+
+## 13 Sense-path plots
+
+One write and read of column 3 (row 0 written 1 and row 15 written 0 at
+the centre code 8, then both read) was run by hand on the extracted array
+and the schematic periphery of commit 1976b99, with the 0.2 ns step cap, at
+ss (1.62 V, 0 C, res and cap high) and ff (1.98 V, 85 C, res and cap low).
+rbl3, vref, sae, dout3, both storage nodes and the sampled gates were
+plotted and read; the plots are not committed.
+
+- Stored 1 at ss: rbl3 falls from 1.62 V and is at 14 mV when sae crosses
+  half supply, 5.18 ns after the clock edge; the replica stands for the
+  3.5-sigma cell, so the nominal bitline reaches the floor 0.17 ns before
+  the sample. At ff sae crosses 0.87 ns after the edge with rbl3 at 49 mV.
+- Stored 0: the rising read word line lifts the floating rbl3 above vdd
+  before the sample, by 85 mV at ss and 0.16 V at ff, which widens the
+  input of a 0.
+- vref moves by 30 mV at ss and by up to 0.1 V at ff around the sense, and
+  stood 64 mV above its idle level at the ff decision; the margin bench
+  takes vref at each decision, so this is inside the measured margins.
+- Both reads decided right at both corners, and the storage nodes held
+  0.89 V (ss) and 1.39 V (ff) for a 1 and within 30 mV of 0 V for a 0
+  through the reads.
