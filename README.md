@@ -77,9 +77,11 @@ at tt, ss and ff, with offsets within 4.7 mV and decision delays of at most
 The shortest bench of every block was also run once at the crossings of
 the specification's ranges on the same commit (`make crossings`,
 doc/crossings.md), and all 84 conditions were met.
-doc/mismatch.md still holds the partial sweep of the run before, with the
-3 fC charge tolerance and 1 ns steps; its samples 2 and 4 at ss are the
-two that misread there and read right with the step cap.
+The seeded margin sweep (`make mismatch`, doc/mismatch.md) ran outside CI
+on the same commit as sweeps of ten samples for three seed bases side by
+side: all 30 samples at ss and all 30 at ff met the row and read every bit
+right, with worst margins of 350.1 mV at ss (sample 20003) and 929.9 mV at
+ff (sample 10003), and trim codes 6 to 9 at ss and 4 and 5 at ff.
 
 ## 3 Layout
 

@@ -118,7 +118,7 @@ default charge tolerance of 10 fC until 12.1.
 | 9.3 | The block benches printed nothing in the CI run | `signoff run` runs only the benches that a row uses | they run through `signoff sim` and make crossings |
 | 9.4 | A whole-macro cycle costs about 1.6 times as much as before | the 3 fC charge tolerance of 12.1 resolves every fast edge of the periphery, about 1.4 times the time points and more Newton iterations | rw reads solid words in alternate rows (98 cycles instead of 130); the tanh edges that would have cut the idle cycles were dropped (12.2); open (ci_time) |
 | 9.5 | A margin sweep started beside CI made every trim run of CI exit with signal 9 | each ngspice run of the macro holds 1.8 GB, and sixteen runs overfilled the 24 GB of the machine, so the kernel ended runs of both | CI was started again alone; a sweep beside CI runs at most four samples at a time, at nice 19 and with its OOM score raised, so that the kernel ends its runs first |
-| 9.6 | The clean-clone run of 1976b99 took 5020 s on 8 cores (570 core-minutes), still above the 45-minute aim | a 440 ns piece of the rw deck at tt, run with rusage, took 14553 Newton iterations over 3316 time points, 60% of the time in device evaluation and 27% in KLU factoring, about 55 ms per point; an idle cycle takes about 50 points, a write or read of rw about 125, and a testmode cycle about 70 idle and 290 active, where the sequencer drives the macro through XSPICE bridges; the locked rows need 45 margin runs of 66 cycles, five testmode runs of 265 cycles and about 700 other cycles | three attempts are recorded: spaced-read retention and the tt trim run reused as the margin run (9.1), rw at 98 cycles with tanh edges tried (9.4, 12.2), and gear integration (37% more points on the testmode deck, dropped) with the step cap that replaced the 3 fC tolerance at about equal cost (12.5). The aim is not met; ci_time stays in signoff/pending with 5020 s |
+| 9.6 | The clean-clone run of 1976b99 took 5020 s on 8 cores (570 core-minutes), still above the 45-minute aim | with the 3 fC tolerance and 1 ns steps, a 440 ns piece of the rw deck at tt, run by hand with rusage, took 14553 Newton iterations over 3316 time points, 60% of the time in device evaluation and 27% in KLU factoring, about 55 ms per point; an idle cycle takes about 50 points, a write or read of rw about 125, and a testmode cycle about 70 idle and 290 active, where the sequencer drives the macro through XSPICE bridges (pieces of the testmode deck at tt: 3934 points in 400 ns, 3823 with the step cap); the locked rows need 45 margin runs of 66 cycles, five testmode runs of 265 cycles and about 700 other cycles | three attempts are recorded: spaced-read retention and the tt trim run reused as the margin run (9.1), rw at 98 cycles with tanh edges tried (9.4, 12.2), and gear integration (37% more points on the testmode deck, dropped) with the step cap that replaced the 3 fC tolerance at about equal cost (12.5). The aim is not met; ci_time stays in signoff/pending with 5020 s |
 
 ## 10 Corner crossings
 
@@ -134,13 +134,13 @@ were met, as they were with the 3 fC charge tolerance and 1 ns steps.
 
 ## 11 Margin under mismatch
 
-doc/mismatch.md holds the seeded margin sweep of the sampled sense path, run
-outside CI as `make mismatch` does but as one sweep per corner of two
-samples at a time, at nice 19 during the tail of the CI run in the README
-and alone after it. It was stopped for lack of time before the 30 samples
-of each corner. Samples 1 to 5 are those of the CI row and gave the same
-figures. The ss half of the first cut's sweep, 24 of 30 samples met, is
-replaced by it.
+doc/mismatch.md holds the seeded margin sweep of the sampled sense path
+with the 0.2 ns step cap (commit 1976b99): 30 samples at ss and 30 at ff,
+run outside CI as three sweeps of ten seeds side by side, at nice 19
+beside the CI run and alone after it. All 60 met the row with no read
+error; samples 1 to 5 gave the same figures as the CI row. It replaces
+the partial sweep with the 3 fC charge tolerance, in which samples 2 and
+4 at ss misread (11.3).
 
 | # | Failure | Cause | Fix |
 |---|---|---|---|

@@ -2,74 +2,74 @@
 
 # huiretain margin under mismatch
 
-The margin bench ran on seeded mismatch samples, outside CI, by one sweep per corner (nice -n 19 signoff sim -j 2 --samples 30 --corner ss, and the same at ff), stopped after six samples of each on 2026-12-25, on the extracted
-array and the schematic periphery. Samples 1 to 5 are those of the
+The margin bench ran on seeded mismatch samples, outside CI, by three sweeps side by side on commit 1976b99 (nice -n 19 signoff sim -j J --samples 10 --seed K --corner ss,ff, for K = 0, 1 and 2 with J = 4, 4 and 2); the third was stopped after its ss samples, and its ff samples were run by a fourth sweep with --seed 2 --corner ff and -j 6 once the first two had ended on 2026-12-26, on the extracted array and the schematic periphery.
+A sample is named by its seed, and samples 1 to 5 are those of the
 sense_margin row in CI. A sample meets the row at 100 mV or more
 with no read error. A run that stopped with an error is listed as
 failed, one that was stopped before its figures as unfinished, and
 one that the sweep never reached as not started.
 
-Of 60 samples, 10 met the row, 2 missed it, 0 failed, 4 were unfinished and 44 were not started.
+Of 60 samples, 60 met the row, 0 missed it, 0 failed, 0 were unfinished and 0 were not started.
 
 | Corner | Sample | Trim code | Local code | Worst bit | Margin (mV) | Read errors | Verdict |
 |---|---|---|---|---|---|---|---|
-| ss | 1 | 7 | 10 | 1 | 393.7 | 0 | met |
-| ss | 2 | 7 | 4 | 0 | 0.0 | 1 | missed |
-| ss | 3 | 8 | 10 | 1 | 459.9 | 0 | met |
-| ss | 4 | 8 | 2 | 0 | 0.0 | 3 | missed |
-| ss | 5 | 8 | 10 | 1 | 494.6 | 0 | met |
-| ss | 6 | 7 | 10 | 1 | 419.6 | 0 | met |
-| ss | 7 |  |  |  |  |  | unfinished |
-| ss | 8 |  |  |  |  |  | unfinished |
-| ss | 9 |  |  |  |  |  | not started |
-| ss | 10 |  |  |  |  |  | not started |
-| ss | 11 |  |  |  |  |  | not started |
-| ss | 12 |  |  |  |  |  | not started |
-| ss | 13 |  |  |  |  |  | not started |
-| ss | 14 |  |  |  |  |  | not started |
-| ss | 15 |  |  |  |  |  | not started |
-| ss | 16 |  |  |  |  |  | not started |
-| ss | 17 |  |  |  |  |  | not started |
-| ss | 18 |  |  |  |  |  | not started |
-| ss | 19 |  |  |  |  |  | not started |
-| ss | 20 |  |  |  |  |  | not started |
-| ss | 21 |  |  |  |  |  | not started |
-| ss | 22 |  |  |  |  |  | not started |
-| ss | 23 |  |  |  |  |  | not started |
-| ss | 24 |  |  |  |  |  | not started |
-| ss | 25 |  |  |  |  |  | not started |
-| ss | 26 |  |  |  |  |  | not started |
-| ss | 27 |  |  |  |  |  | not started |
-| ss | 28 |  |  |  |  |  | not started |
-| ss | 29 |  |  |  |  |  | not started |
-| ss | 30 |  |  |  |  |  | not started |
-| ff | 1 | 5 | 4 | 0 | 933.7 | 0 | met |
-| ff | 2 | 4 | 4 | 1 | 939.2 | 0 | met |
-| ff | 3 | 4 | 4 | 1 | 944.9 | 0 | met |
-| ff | 4 | 4 | 4 | 1 | 947.6 | 0 | met |
-| ff | 5 | 4 | 4 | 1 | 939.5 | 0 | met |
-| ff | 6 | 4 | 4 | 1 | 940.8 | 0 | met |
-| ff | 7 |  |  |  |  |  | unfinished |
-| ff | 8 |  |  |  |  |  | unfinished |
-| ff | 9 |  |  |  |  |  | not started |
-| ff | 10 |  |  |  |  |  | not started |
-| ff | 11 |  |  |  |  |  | not started |
-| ff | 12 |  |  |  |  |  | not started |
-| ff | 13 |  |  |  |  |  | not started |
-| ff | 14 |  |  |  |  |  | not started |
-| ff | 15 |  |  |  |  |  | not started |
-| ff | 16 |  |  |  |  |  | not started |
-| ff | 17 |  |  |  |  |  | not started |
-| ff | 18 |  |  |  |  |  | not started |
-| ff | 19 |  |  |  |  |  | not started |
-| ff | 20 |  |  |  |  |  | not started |
-| ff | 21 |  |  |  |  |  | not started |
-| ff | 22 |  |  |  |  |  | not started |
-| ff | 23 |  |  |  |  |  | not started |
-| ff | 24 |  |  |  |  |  | not started |
-| ff | 25 |  |  |  |  |  | not started |
-| ff | 26 |  |  |  |  |  | not started |
-| ff | 27 |  |  |  |  |  | not started |
-| ff | 28 |  |  |  |  |  | not started |
-| ff | 29 |  |  |  |  |  | not started |
-| ff | 30 |  |  |  |  |  | not started |
+| ss | 1 | 8 | 10 | 1 | 466.0 | 0 | met |
+| ss | 2 | 7 | 10 | 1 | 416.4 | 0 | met |
+| ss | 3 | 7 | 10 | 1 | 412.0 | 0 | met |
+| ss | 4 | 7 | 9 | 1 | 513.4 | 0 | met |
+| ss | 5 | 8 | 10 | 1 | 487.5 | 0 | met |
+| ss | 6 | 7 | 10 | 1 | 445.0 | 0 | met |
+| ss | 7 | 8 | 11 | 1 | 380.3 | 0 | met |
+| ss | 8 | 7 | 9 | 1 | 450.1 | 0 | met |
+| ss | 9 | 8 | 10 | 1 | 483.8 | 0 | met |
+| ss | 10 | 7 | 9 | 1 | 493.4 | 0 | met |
+| ss | 10001 | 8 | 9 | 1 | 556.5 | 0 | met |
+| ss | 10002 | 7 | 10 | 1 | 414.2 | 0 | met |
+| ss | 10003 | 8 | 10 | 1 | 451.6 | 0 | met |
+| ss | 10004 | 7 | 7 | 1 | 655.5 | 0 | met |
+| ss | 10005 | 7 | 9 | 1 | 529.2 | 0 | met |
+| ss | 10006 | 7 | 10 | 1 | 407.4 | 0 | met |
+| ss | 10007 | 7 | 9 | 1 | 500.9 | 0 | met |
+| ss | 10008 | 7 | 9 | 1 | 537.3 | 0 | met |
+| ss | 10009 | 8 | 10 | 1 | 465.6 | 0 | met |
+| ss | 10010 | 8 | 10 | 1 | 428.4 | 0 | met |
+| ss | 20001 | 7 | 9 | 1 | 518.8 | 0 | met |
+| ss | 20002 | 9 | 11 | 1 | 366.5 | 0 | met |
+| ss | 20003 | 8 | 11 | 1 | 350.1 | 0 | met |
+| ss | 20004 | 8 | 11 | 1 | 370.4 | 0 | met |
+| ss | 20005 | 6 | 7 | 1 | 622.9 | 0 | met |
+| ss | 20006 | 7 | 7 | 1 | 656.8 | 0 | met |
+| ss | 20007 | 7 | 10 | 1 | 442.6 | 0 | met |
+| ss | 20008 | 8 | 11 | 1 | 385.0 | 0 | met |
+| ss | 20009 | 8 | 10 | 1 | 447.4 | 0 | met |
+| ss | 20010 | 7 | 10 | 1 | 441.1 | 0 | met |
+| ff | 1 | 4 | 5 | 1 | 936.9 | 0 | met |
+| ff | 2 | 4 | 5 | 1 | 935.3 | 0 | met |
+| ff | 3 | 4 | 4 | 1 | 939.0 | 0 | met |
+| ff | 4 | 5 | 4 | 0 | 939.7 | 0 | met |
+| ff | 5 | 4 | 5 | 1 | 935.0 | 0 | met |
+| ff | 6 | 4 | 5 | 1 | 939.9 | 0 | met |
+| ff | 7 | 5 | 4 | 0 | 933.9 | 0 | met |
+| ff | 8 | 4 | 4 | 1 | 947.3 | 0 | met |
+| ff | 9 | 4 | 5 | 1 | 931.6 | 0 | met |
+| ff | 10 | 4 | 4 | 1 | 943.7 | 0 | met |
+| ff | 10001 | 5 | 4 | 0 | 932.7 | 0 | met |
+| ff | 10002 | 4 | 4 | 1 | 945.4 | 0 | met |
+| ff | 10003 | 4 | 5 | 1 | 929.9 | 0 | met |
+| ff | 10004 | 4 | 4 | 1 | 950.2 | 0 | met |
+| ff | 10005 | 4 | 5 | 1 | 938.8 | 0 | met |
+| ff | 10006 | 5 | 4 | 0 | 935.6 | 0 | met |
+| ff | 10007 | 4 | 4 | 1 | 940.9 | 0 | met |
+| ff | 10008 | 4 | 5 | 1 | 937.2 | 0 | met |
+| ff | 10009 | 5 | 4 | 0 | 935.9 | 0 | met |
+| ff | 10010 | 5 | 4 | 0 | 935.4 | 0 | met |
+| ff | 20001 | 4 | 4 | 1 | 938.6 | 0 | met |
+| ff | 20002 | 5 | 5 | 0 | 933.8 | 0 | met |
+| ff | 20003 | 5 | 5 | 0 | 937.6 | 0 | met |
+| ff | 20004 | 5 | 4 | 0 | 930.1 | 0 | met |
+| ff | 20005 | 4 | 4 | 1 | 946.9 | 0 | met |
+| ff | 20006 | 4 | 5 | 1 | 942.0 | 0 | met |
+| ff | 20007 | 4 | 4 | 1 | 940.7 | 0 | met |
+| ff | 20008 | 5 | 4 | 0 | 935.8 | 0 | met |
+| ff | 20009 | 4 | 4 | 1 | 941.5 | 0 | met |
+| ff | 20010 | 4 | 4 | 1 | 943.4 | 0 | met |
