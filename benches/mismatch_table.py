@@ -31,9 +31,12 @@ def sample_key(folder):
 def seed_list(text):
     """Seeds of a list of ranges such as 1-10,10001-10010."""
     seeds = []
-    for part in text.split(","):
-        first, _, last = part.partition("-")
-        seeds += range(int(first), int(last or first) + 1)
+    try:
+        for part in text.split(","):
+            first, _, last = part.partition("-")
+            seeds += range(int(first), int(last or first) + 1)
+    except ValueError:
+        raise SystemExit(f"mismatch_table: bad seed list {text!r}") from None
     if not seeds or len(set(seeds)) != len(seeds):
         raise SystemExit(f"mismatch_table: bad seed list {text!r}")
     return seeds

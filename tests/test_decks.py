@@ -139,3 +139,14 @@ def test_generated_decks_cap_their_step():
         lines = [line for line in text.split("\n")
                  if line.startswith("tran ")]
         assert len(lines) == 1 and lines[0].endswith(" 0 0.2n"), name
+
+
+def test_mismatch_seed_list():
+    import mismatch_table
+
+    assert mismatch_table.seed_list("1-3,10001-10002") == [1, 2, 3, 10001,
+                                                          10002]
+    assert mismatch_table.seed_list("7") == [7]
+    for garbled in ("", "1-x", "1-3,2-4"):
+        with pytest.raises(SystemExit):
+            mismatch_table.seed_list(garbled)

@@ -75,11 +75,12 @@ vdd and at 0 V, decided every input of 25 mV or more at taps 14, 23 and 31
 at tt, ss and ff, with offsets within 4.7 mV and decision delays of at most
 1.48 ns at ss (tap 14), 0.93 ns elsewhere at ss and 0.83 ns at tt and ff.
 The shortest bench of every block was also run once at the crossings of
-the specification's ranges on the same commit (`make crossings`,
-doc/crossings.md), and all 84 conditions were met.
+the specification's ranges on the same commit, on the schematic blocks
+and the extracted array (`make crossings`, doc/crossings.md), and all 84
+conditions were met.
 The seeded margin sweep (`make mismatch`, doc/mismatch.md) ran outside CI
-on the same commit as sweeps of ten samples for three seed bases side by
-side: all 30 samples at ss and all 30 at ff met the row and read every bit
+on the same commit, on the extracted array and the schematic periphery,
+as sweeps of ten samples for three seed bases side by side: all 30 samples at ss and all 30 at ff met the row and read every bit
 right, with worst margins of 350.1 mV at ss (sample 20003) and 929.9 mV at
 ff (sample 10003), and trim codes 6 to 9 at ss and 4 and 5 at ff.
 
