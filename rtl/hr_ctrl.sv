@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// hr_ctrl.sv   request latches and test-mode sequencer
+// hr_ctrl.sv   request latches, test sequencer and core clock gate
 // ---------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
@@ -23,7 +23,8 @@ module hr_ctrl (
     output logic        wen,
     output logic        ren,
     output logic [15:0] wdata,
-    output logic [4:0]  tap
+    output logic [4:0]  tap,
+    output logic        core_clk
 );
 
     // -----------------------------------------------------------------------
@@ -225,5 +226,21 @@ module hr_ctrl (
             tap   <= next_tap;
         end
     end
+
+    // -----------------------------------------------------------------------
+    // Core clock gate
+    // -----------------------------------------------------------------------
+    // hr_core sees an edge only in a cycle with an access, so idle cycles and
+    // test-mode waits move nothing in the core. The enable is latched while
+    // clk is low, alongside the request latches, as in the kit's dlclkp.
+    logic core_clk_en;
+
+    assign core_clk_en = rst_ok && (next_wen || next_ren);
+
+    hr_clkgate core_gate (
+        .clk    (clk),
+        .enable (core_clk_en),
+        .gclk   (core_clk)
+    );
 
 endmodule

@@ -11,7 +11,7 @@ module hr_ctrl_cosim (
     input  logic [26:0] in_high,
     input  logic [26:0] in_low,
     output logic [21:0] out_high,
-    output logic [20:0] out_low
+    output logic [21:0] out_low
 );
 
     logic        clk, rst_n, cs, we, tm_start, tm_inv;
@@ -22,12 +22,13 @@ module hr_ctrl_cosim (
     logic        tm_busy, tm_done, tm_pass, tm_err, wen, ren;
     logic [15:0] row, wdata;
     logic [4:0]  tap;
+    logic        core_clk;
 
     assign {clk, rst_n, cs, we, addr, din, trim, tm_start, tm_wait, tm_inv,
             dout} = {in_high, in_low};
 
     assign {out_high, out_low} = {tm_busy, tm_done, tm_pass, tm_err, row, wen, ren,
-                      wdata, tap};
+                      wdata, tap, core_clk};
 
     hr_ctrl ctrl (.*);
 
