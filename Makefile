@@ -16,7 +16,7 @@ all: rtl
 # ---------------------------------------------------------------------------
 rtl: build/hr_ctrl.vvp
 
-build/hr_ctrl.vvp: rtl/hr_ctrl.sv rtl/hr_ctrl_cosim.sv
+build/hr_ctrl.vvp: rtl/hr_clkgate.sv rtl/hr_ctrl.sv rtl/hr_ctrl_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -s hr_ctrl_cosim -o $@ $^
 
@@ -73,6 +73,13 @@ mismatch: rtl layout
 	$(PYTHON) benches/mismatch_table.py \
 		build/mismatch_0,build/mismatch_1,build/mismatch_2 "make mismatch" \
 		ss,ff 1-10,10001-10010,20001-20010
+
+# the testmode deck's step limit against a global 0.2 ns cap, at ss and ff
+STEP_CORNERS := ss ff
+
+.PHONY: testmode-step
+testmode-step: rtl layout
+	$(PYTHON) benches/testmode_step.py -j 3 $(STEP_CORNERS)
 
 clean:
 	rm -rf build

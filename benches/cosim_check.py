@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# cosim_check.py   fails a co-simulated run whose sequencer never loaded
+# cosim_check.py   fails a co-simulated run that lost its sequencer
 # ---------------------------------------------------------------------------
 import os
 import pathlib
 import sys
 
+# The last four mean that Icarus and the analog solution fell out of step.
 BAD = ("mismatched XSPICE/co-simulator", "can not be reused",
-       "Cannot open", "cannot open")
+       "Cannot open", "cannot open", "time reversal",
+       "XSPICE time is behind vtime", "simulated event is in the past",
+       "impossible delay")
 
 folder = os.environ.get("SIGNOFF_DIR")
 log = pathlib.Path(folder or "") / "run.log"

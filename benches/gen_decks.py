@@ -5,14 +5,16 @@
 """Write benches/rw.sp, access.sp, power.sp and testmode.sp from the cycle
 lists below; run from the project root after changing a schedule."""
 
+import math
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from hrsim.macro import (ALL_ONE, COLUMNS, PERIOD, ROWS, SOURCE_OHMS, Cycle,
-                         Schedule, checker_word, core_instance,
-                         expected_words, options, saves, sources, tran)
+from hrsim.macro import (ALL_ONE, CLOCK_OHMS, COLUMNS, EDGE, PERIOD, ROWS,
+                         SOURCE_OHMS, Cycle, Schedule, checker_word,
+                         clock_gate, core_instance, expected_words, options,
+                         saves, sources, tran)
 from hrsim.measure import tap_of_code
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -90,6 +92,14 @@ def half_supply():
             f"let missed = missed + (half ge {SENTINEL})"]
 
 
+def latest(worst, name, reference, spec):
+    """Measures NAME and raises WORST to NAME - REFERENCE when that is
+    larger."""
+    return measure(name, spec) + [
+        f"let delay = {name} - {reference}",
+        f"let {worst} = 0.5 * ({worst} + delay + abs({worst} - delay))"]
+
+
 def verdict(bench, figure_lines):
     """FIGURE_LINES only when no measurement of the run was missed."""
     return (["if missed eq 0"] + ["  " + line for line in figure_lines]
@@ -145,7 +155,7 @@ def rw_deck():
 
 
 # ---------------------------------------------------------------------------
-# access: clock to dout, 0 to 1 and 1 to 0 on every column
+# access: macro clock to dout through the core's clock gate, both edges
 # ---------------------------------------------------------------------------
 def access_deck():
     low_row, high_row = 0, ROWS - 1
@@ -159,25 +169,29 @@ def access_deck():
     schedule = Schedule(cycles)
     rising_read, falling_read = 5, 6
     lines = [head("huiretain read access bench", "access.sp",
-                  "clock to valid data, both output edges"),
-             sources(schedule), "", core_instance(), "", dout_saves(), "",
+                  "macro clock to valid data, both output edges"),
+             sources(schedule), "", clock_gate(schedule), "",
+             core_instance(clock="core_clk"), "", dout_saves(),
+             saves(["v(core_clk)"]), "",
              ".control", "set num_threads=1",
              tran(schedule.stop),
-             "let missed = 0", "let worst = 0"]
+             "let missed = 0", "let worst = 0", "let gate_worst = 0"]
     lines += finished("access", schedule.stop) + half_supply()
     for k, edge in ((rising_read, "rise"), (falling_read, "fall")):
         start = schedule.starts[k] * 1e9
-        lines += measure(f"clk{k}", f"when v(clk)=half rise=1 "
-                         f"from={start - 1:.3f}n to={start + 5:.3f}n")
+        window = f"from={start - 1:.3f}n to={start + 5:.3f}n"
+        lines += measure(f"clk{k}", f"when v(clk)=half rise=1 {window}")
+        lines += latest("gate_worst", f"gate{k}", f"clk{k}",
+                        f"when v(core_clk)=half rise=1 {window}")
         for c in range(COLUMNS):
-            lines += measure(f"out{k}_{c}", f"when v(dout{c})=half "
-                             f"{edge}=1 from={start:.3f}n "
-                             f"to={start + PERIOD * 1e9:.3f}n")
-            lines.append(f"let delay = out{k}_{c} - clk{k}")
-            lines.append("let worst = 0.5 * (worst + delay + "
-                         "abs(worst - delay))")
+            lines += latest("worst", f"out{k}_{c}", f"clk{k}",
+                            f"when v(dout{c})=half {edge}=1 "
+                            f"from={start:.3f}n "
+                            f"to={start + PERIOD * 1e9:.3f}n")
     lines += verdict("access", ["let access_ns = worst * 1e9",
-                                'echo "access_ns = $&access_ns"'])
+                                "let gate_ns = gate_worst * 1e9",
+                                'echo "access_ns = $&access_ns"',
+                                'echo "gate_ns = $&gate_ns"'])
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -216,12 +230,85 @@ def power_deck():
 # testmode: hr_ctrl in Icarus runs the test sequence on the macro
 # ---------------------------------------------------------------------------
 TEST_WAIT = 1               # 2 us
-TEST_START = 140e-9         # rising edge that samples tm_start, after reset
 TEST_STOP = 5.3e-6
+
+# d_osc at phase 0 starts low for half a period, so the sequencer clock
+# rises at 10 ns + k x 20 ns. Events below are counted in those edges.
+CLOCK_FIRST_RISE = 10e-9
+RESET_LOW = (5e-9, 45e-9)
+SOC_WRITE_EDGE = 4
+SOC_READ_EDGE = 5
+START_EDGE = 6
+SOC_ROW = 9
+SOC_WORD = 0x3C96
+REQUEST_DELAY = 2e-9        # requests move this long after a falling edge
+
+# Step control: about 0.2 ns over each access, free steps elsewhere
+WINDOW_TAIL = 4e-9
+LIMIT_FREQUENCY = 4e8
+LIMIT_ELEMENTS = ("Bsine", "Csine", "Bcosine", "Ccosine")
+FREE_STEP = 20e-9
+WAVE_FILE = "testmode_wave.txt"
+
+
+def clock_edge(k):
+    return CLOCK_FIRST_RISE + k * PERIOD
 
 
 def bits(prefix, width):
     return [f"{prefix}{i}" for i in reversed(range(width))]
+
+
+def wrap(words):
+    text, line = [], ""
+    for word in words:
+        if len(line) + len(word) > 74:
+            text.append(line)
+            line = "+"
+        line += " " + word
+    text.append(line)
+    return "\n".join(text).lstrip()
+
+
+def level_pwl(changes):
+    """PWL text of a 0/vdd input that starts low and toggles at each time
+    in CHANGES with a 0.2 ns ramp."""
+    points, high = ["0 0"], False
+    for time in changes:
+        level = "{vdd}" if high else "0"
+        high = not high
+        points.append(f"{time * 1e9:.1f}n {level} "
+                      f"{(time + EDGE) * 1e9:.1f}n {'{vdd}' if high else '0'}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def request_time(edge):
+    """Inputs for the access at EDGE change while clk is low before it."""
+    return clock_edge(edge) - PERIOD / 2 + REQUEST_DELAY
+
+
+def step_limit(clock):
+    """Deck lines that hold the step to about 0.2 ns from each rising edge
+    of the digital node CLOCK to WINDOW_TAIL after its falling edge."""
+    omega = 2 * math.pi * LIMIT_FREQUENCY
+    return [
+        "* step limit over each access",
+        "* Two sine waves in quadrature, switched on by the window, charge",
+        "* dummy capacitors whose truncation error keeps the step under",
+        "* 0.2 ns. Temporary breakpoints (a triangle) cut the integration",
+        "* order at every corner and more than doubled the points of an",
+        "* access.",
+        f".model window_delay d_buffer(rise_delay=1e-12 "
+        f"fall_delay={WINDOW_TAIL * 1e9:g}n)",
+        ".model window_level dac_bridge(out_low=0 out_high=1 out_undef=0 "
+        "t_rise=0.2n",
+        "+ t_fall=0.2n)",
+        f"Awindow {clock} d_window window_delay",
+        "Awindow_level [d_window] [window] window_level",
+        f"Bsine limit_sine 0 v=v(window)*sin({omega:.6g}*time)",
+        "Csine limit_sine 0 1p",
+        f"Bcosine limit_cosine 0 v=v(window)*cos({omega:.6g}*time)",
+        "Ccosine limit_cosine 0 1p"]
 
 
 def testmode_deck():
@@ -229,40 +316,59 @@ def testmode_deck():
     code_bits = ["vdd" if trim >> b & 1 else "vss" for b in reversed(range(4))]
     wait_bits = ["vdd" if TEST_WAIT >> b & 1 else "vss"
                  for b in reversed(range(8))]
-    analog_in = (["clk", "rst_n", "vss", "vss"] + ["vss"] * 4
-                 + ["vss"] * 16 + code_bits + ["tm_start"] + wait_bits
-                 + ["vss"] + bits("dout", 16))
-    digital_in = [f"d_in{i}" for i in range(len(analog_in))]
+    addr_bits = ["cs" if SOC_ROW >> b & 1 else "vss"
+                 for b in reversed(range(4))]
+    data_bits = ["cs" if SOC_WORD >> b & 1 else "vss"
+                 for b in reversed(range(COLUMNS))]
+    analog_in = (["rst_n", "cs", "we"] + addr_bits + data_bits + code_bits
+                 + ["tm_start"] + wait_bits + ["vss"] + bits("dout", 16))
+    digital_in = [f"d_in{i + 1}" for i in range(len(analog_in))]
     outputs = (["tm_busy", "tm_done", "tm_pass", "tm_err"] + bits("row", 16)
-               + ["wen", "ren"] + bits("din", 16) + bits("tap", 5))
+               + ["wen", "ren"] + bits("din", 16) + bits("tap", 5)
+               + ["core_clk"])
     digital_out = [f"d_{name}" for name in outputs]
     flags = outputs[:4]
-    driven = outputs[4:]
+    driven = outputs[4:-1]
 
-    def wrap(words):
-        text, line = [], ""
-        for word in words:
-            if len(line) + len(word) > 74:
-                text.append(line)
-                line = "+"
-            line += " " + word
-        text.append(line)
-        return "\n".join(text).lstrip()
+    low, high = RESET_LOW
+    write, read = request_time(SOC_WRITE_EDGE), request_time(SOC_READ_EDGE)
+    start, done = request_time(START_EDGE), request_time(START_EDGE + 1)
+    sample = clock_edge(SOC_READ_EDGE + 1) - 1e-9
 
-    start = TEST_START * 1e9
     lines = [head("huiretain test-mode bench, hr_ctrl co-simulated",
                   "testmode.sp", "test sequence at a 2 us wait"),
-             "* supplies, clock, reset and start",
+             "* supplies, reset and start",
              "Vdd vdd 0 {vdd}",
              "Vss vss 0 0",
-             "Vclk clk_drive 0 pulse(0 {vdd} 20n 0.2n 0.2n 9.8n 20n)",
-             "Rclk clk_drive clk 200",
-             "Vrst rst_drive 0 pwl(0 {vdd} 5n {vdd} 5.2n 0 45n 0 45.2n {vdd})",
+             f"Vrst rst_drive 0 pwl(0 {{vdd}} {low * 1e9:.1f}n {{vdd}} "
+             f"{(low + EDGE) * 1e9:.1f}n 0 {high * 1e9:.1f}n 0 "
+             f"{(high + EDGE) * 1e9:.1f}n {{vdd}})",
              "Rrst rst_drive rst_n 1000",
-             f"Vstart start_drive 0 pwl(0 0 {start - 8:.1f}n 0 "
-             f"{start - 7.8:.1f}n {{vdd}} {start + 12:.1f}n {{vdd}} "
-             f"{start + 12.2:.1f}n 0)",
+             f"Vstart start_drive 0 {level_pwl([start, done])}",
              "Rstart start_drive tm_start 1000",
+             "",
+             f"* SoC write of {SOC_WORD:04x} to row {SOC_ROW}, then its read",
+             f"Vcs cs_drive 0 {level_pwl([write, start])}",
+             "Rcs cs_drive cs 1000",
+             f"Vwe we_drive 0 {level_pwl([write, read])}",
+             "Rwe we_drive we 1000",
+             "",
+             "* sequencer clock, digital from its source",
+             ".model clock_source d_osc(cntl_array=[-1 1] "
+             f"freq_array=[{1 / PERIOD:g} {1 / PERIOD:g}]",
+             "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
+             "Aclock vss d_clk clock_source",
+             "* Icarus runs only at accepted time steps. A step past a clock",
+             "* edge at which an output changes is cut back to the edge, and if",
+             "* the retry is rejected it ends before Icarus' time (time",
+             "* reversal). A triangle at twice the clock frequency (long steps",
+             "* skip its mid-period corners) puts a temporary breakpoint on",
+             "* every clock edge.",
+             ".model edge_grid triangle(cntl_array=[0 1] "
+             f"freq_array=[{2 / PERIOD:g} {2 / PERIOD:g}]",
+             "+ out_low=0 out_high=1 duty_cycle=0.5)",
+             "Aedges vss edges edge_grid",
+             "Redges edges 0 1meg",
              "",
              "* sequencer",
              "* One threshold for the input bridges: between two thresholds a",
@@ -274,20 +380,48 @@ def testmode_deck():
              'sim_args=["$ROOT/build/hr_ctrl.vvp"]',
              wrap(["Ain", "["] + analog_in + ["]", "["] + digital_in
                   + ["]", "to_logic"]),
-             wrap(["Actrl", "["] + digital_in + ["]", "["] + digital_out
-                  + ["]", "sequencer"]),
-             wrap(["Aout", "["] + digital_out + ["]", "["]
-                  + [n if n in flags else f"{n}_drive" for n in outputs]
+             wrap(["Actrl", "[", "d_clk"] + digital_in + ["]", "["]
+                  + digital_out + ["]", "sequencer"]),
+             wrap(["Aout", "["] + digital_out[:-1] + ["]", "["]
+                  + [n if n in flags else f"{n}_drive" for n in outputs[:-1]]
                   + ["]", "to_level"]),
+             "",
+             "* core clock",
+             "* The clock gate's latch is unknown until the sequencer clock",
+             "* has been low once, so an unknown core clock is held low.",
+             ".model to_clock dac_bridge(out_low=0 out_high={vdd} "
+             "out_undef=0 t_rise=0.2n",
+             "+ t_fall=0.2n)",
+             "Acore_clk [d_core_clk] [core_clk_drive] to_clock",
+             f"Rclk core_clk_drive clk {CLOCK_OHMS}",
              ""]
     lines += [f"R{n} {n}_drive {n} {SOURCE_OHMS}" for n in driven]
     lines += [f"Cflag_{n} {n} 0 20f" for n in flags]
-    lines += ["", core_instance(), "",
-              saves(["v(vdd)"] + [f"v({n})" for n in flags]), "",
+    lines += [""] + step_limit("d_core_clk")
+    lines += ["", core_instance(), ""]
+    probes = (["v(vdd)", "v(clk)", "v(ren)"] + [f"v({n})" for n in flags]
+              + [f"v(dout{c})" for c in range(COLUMNS)])
+    lines += [saves(probes), "",
               ".control", "set num_threads=1",
-              tran(TEST_STOP),
+              "set wr_singlescale", "set wr_vecnames",
+              tran(TEST_STOP, FREE_STEP, FREE_STEP),
+              "rusage all",
+              f"wrdata {WAVE_FILE} " + " ".join(probes[1:3] + probes[7:]),
               "let missed = 0"]
     lines += finished("testmode", TEST_STOP) + half_supply()
+
+    lines.append(f"* SoC read of row {SOC_ROW}, word {SOC_WORD:04x}")
+    for c in range(COLUMNS):
+        lines += measure(f"soc{c}", f"find v(dout{c}) at={sample * 1e9:.1f}n")
+    terms = [f"(soc{c} {'lt' if SOC_WORD >> c & 1 else 'gt'} half)"
+             for c in range(COLUMNS)]
+    lines += ["let wrong = -1",
+              "let wrong = " + " + ".join(terms),
+              "if wrong ne 0",
+              "  let missed = missed + 1",
+              '  echo "testmode: the SoC read has $&wrong wrong bits"',
+              "end"]
+
     at = f"at={TEST_STOP * 1e9 - 1:.1f}n"
     for name, flag in (("done", "tm_done"), ("pass", "tm_pass"),
                        ("busy", "tm_busy"), ("error", "tm_err")):

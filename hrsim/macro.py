@@ -116,11 +116,10 @@ class Schedule:
         return points
 
 
-def pwl(points):
-    parts = []
-    for time, high in points:
-        parts.append(f"{time * 1e9:.4f}n {'{vdd}' if high else '0'}")
-    lines, line = [], "pwl("
+def wrapped(head, parts):
+    """HEAD and PARTS as one element line with continuation lines, closed
+    by a bracket."""
+    lines, line = [], head
     for part in parts:
         if len(line) + len(part) > 76:
             lines.append(line)
@@ -128,6 +127,11 @@ def pwl(points):
         line += part + " "
     lines.append(line.rstrip() + ")")
     return "\n".join(lines)
+
+
+def pwl(points):
+    return wrapped("pwl(", [f"{time * 1e9:.4f}n {'{vdd}' if high else '0'}"
+                            for time, high in points])
 
 
 def sources(schedule):
@@ -141,8 +145,8 @@ def sources(schedule):
     return "\n".join(out)
 
 
-def core_instance():
-    ports = (["clk"] + [f"row{r}" for r in range(ROWS)] + ["wen", "ren"]
+def core_instance(clock="clk"):
+    ports = ([clock] + [f"row{r}" for r in range(ROWS)] + ["wen", "ren"]
              + [f"din{c}" for c in range(COLUMNS)]
              + [f"tap{b}" for b in range(5)]
              + [f"dout{c}" for c in range(COLUMNS)] + ["vdd", "vss"])
@@ -156,6 +160,48 @@ def core_instance():
     loads = [f"Cdout{c} dout{c} 0 {DOUT_LOAD}" for c in range(COLUMNS)]
     return "\n".join(lines + ["", "* next-stage load on every output"]
                      + loads)
+
+
+# ---------------------------------------------------------------------------
+# Core clock gate
+# ---------------------------------------------------------------------------
+KIT_CELLS = ("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/"
+             "sky130_fd_sc_hd.spice")
+
+# The gated clock drives hr_timing's first inverter (3 um of gate, about
+# 4 fF) and a met1 wire across the array. At the kit's 25.8 aF/um2 and
+# 40.6 aF/um an edge (technology LEF), 120 um of 0.14 um met1 is 10.2 fF,
+# so the load is about 15 fF, a tenth of the 153 fF that dlclkp_1 may
+# drive. The kit's ss liberty gives dlclkp_2 and dlclkp_4 only 0.05 and
+# 0.08 ns less delay into 15 fF, so the smallest cell is kept.
+GATE_CELL = "sky130_fd_sc_hd__dlclkp_1"
+CLOCK_WIRE = "10.2f"
+
+
+def enable_points(schedule):
+    """hr_ctrl's gate enable: high through every write and read cycle,
+    moving with the other inputs while the clock is low."""
+    points, state = [(0.0, False)], False
+    for start, cycle in zip(schedule.starts, schedule.cycles):
+        new = cycle.op in ("write", "read")
+        if new != state:
+            change = start - INPUT_LEAD
+            points += [(change, state), (change + EDGE, new)]
+            state = new
+    points.append((schedule.stop, state))
+    return points
+
+
+def clock_gate(schedule, clock="clk", gated="core_clk"):
+    """The kit's clock-gate cell from CLOCK to GATED, with its enable and
+    the wire to hr_core."""
+    return "\n".join([
+        "* core clock through the kit's clock gate",
+        f".include {KIT_CELLS}",
+        f"Vgate gate_drive 0 {pwl(enable_points(schedule))}",
+        f"Rgate gate_drive gate {SOURCE_OHMS}",
+        f"Xgate {clock} gate vss vss vdd vdd {gated} {GATE_CELL}",
+        f"Cwire {gated} 0 {CLOCK_WIRE}"])
 
 
 def tran(stop, step=1e-9, cap=STEP_CAP):

@@ -5,13 +5,14 @@ import pathlib
 import subprocess
 import sys
 
+import numpy
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent
                        / "benches"))
 
 import gen_decks  # noqa: E402
-from hrsim.waves import figures  # noqa: E402
+from hrsim.waves import figures, read_wrdata  # noqa: E402
 
 # A 1.2 V supply, a 0-to-1 V pulse that rises at 2 ns and falls at 7 ns,
 # dout0 at 1.2 V (reads 1) and dout1 at 0 V (reads 0).
@@ -27,8 +28,8 @@ STOP = 10e-9
 FIVE_NS = 500        # point of 5 ns at the 0.01 ns print step
 
 
-def simulate(tmp_path, body, tran_stop=STOP):
-    deck = CIRCUIT + "\n".join(
+def simulate(tmp_path, body, tran_stop=STOP, circuit=CIRCUIT):
+    deck = circuit + "\n".join(
         [".control", f"tran 0.01n {tran_stop * 1e9:g}n", "let missed = 0"]
         + body + [".endc", ".end", ""])
     path = tmp_path / "guard.sp"
@@ -94,6 +95,41 @@ def test_an_average_cut_short_prints_no_figure(tmp_path):
     assert "guard: the run stopped at" in text
 
 
+# copies of a, 1 ns and 3 ns later
+LATER = CIRCUIT + """Vb b 0 PULSE(0 1 3n 0.1n 0.1n 4.9n 100n)
+Vc c 0 PULSE(0 1 5n 0.1n 0.1n 4.9n 100n)
+"""
+
+
+@pytest.mark.parametrize("order", [("b", "c"), ("c", "b")])
+def test_latest_keeps_the_longest_delay(tmp_path, order):
+    body = (gen_decks.half_supply()
+            + gen_decks.measure("start", "when v(a)=half rise=1")
+            + ["let worst = 0"])
+    for name in order:
+        body += gen_decks.latest("worst", f"edge_{name}", "start",
+                                 f"when v({name})=half rise=1")
+    body += gen_decks.verdict("guard", ["let worst_ns = worst * 1e9",
+                                        'echo "worst_ns = $&worst_ns"'])
+    found, _ = simulate(tmp_path, body, circuit=LATER)
+    assert found["worst_ns"] == pytest.approx(3.0, abs=0.005)
+
+
+def test_latest_of_a_missing_edge_prints_no_figure(tmp_path):
+    body = (gen_decks.half_supply()
+            + gen_decks.measure("start", "when v(a)=half rise=1")
+            + ["let worst = 0"]
+            + gen_decks.latest("worst", "edge_b", "start",
+                               "when v(b)=half rise=1")
+            + gen_decks.latest("worst", "edge_c", "start",
+                               "when v(c)=half rise=1 from=6n")
+            + gen_decks.verdict("guard", ["let worst_ns = worst * 1e9",
+                                          'echo "worst_ns = $&worst_ns"']))
+    found, text = simulate(tmp_path, body, circuit=LATER)
+    assert "worst_ns" not in found
+    assert "guard: 1 measurements failed, so no figure" in text
+
+
 def test_reads_count_each_wrong_bit(tmp_path):
     # word 1 matches; word 2 has both bits wrong; word 3 has bit 1 wrong
     found, text = simulate(tmp_path, read_body([0b01, 0b10, 0b11]))
@@ -133,12 +169,53 @@ def test_macro_runs_cap_their_step_and_hold_runs_keep_3fc():
 
 
 def test_generated_decks_cap_their_step():
-    for name in ("rw", "access", "power", "testmode"):
+    for name, limit in (("rw", 0.2), ("access", 0.2), ("power", 0.2),
+                        ("testmode", 20)):
         text = (pathlib.Path(__file__).resolve().parent.parent / "benches"
                 / f"{name}.sp").read_text()
         lines = [line for line in text.split("\n")
                  if line.startswith("tran ")]
-        assert len(lines) == 1 and lines[0].endswith(" 0 0.2n"), name
+        assert len(lines) == 1 and lines[0].endswith(f" 0 {limit:g}n"), name
+    assert "\n".join(gen_decks.step_limit("d_core_clk")) in text
+
+
+# A 10 MHz digital clock, bridged as in the testmode deck, whose windows
+# run from 50 to 104 ns and from 150 to 204 ns.
+GRID = """grid test
+Vss vss 0 0
+.model slow_clock d_osc(cntl_array=[-1 1] freq_array=[1e7 1e7]
++ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+Aclock vss d_clock slow_clock
+.model to_level dac_bridge(out_low=0 out_high=1.8 t_rise=0.2n t_fall=0.2n)
+Alevel [d_clock] [clock_drive] to_level
+Rclock clock_drive clock 200
+Cclock clock 0 15f
+"""
+
+
+def test_step_limit_holds_only_inside_the_window(tmp_path):
+    deck = "\n".join([GRID] + gen_decks.step_limit("d_clock") + [
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        "tran 20n 250n 0 20n", "wrdata grid.txt v(limit_sine)", ".endc",
+        ".end",
+        ""])
+    (tmp_path / "grid.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "grid.sp"], capture_output=True,
+                   timeout=60, cwd=tmp_path)
+    time = read_wrdata(tmp_path / "grid.txt")["time"] * 1e9
+    steps = numpy.diff(time)
+    ends = time[1:]
+
+    def inside(start, stop):
+        return (ends > start) & (ends <= stop)
+
+    # steps of about 0.16 ns, none above 0.2 ns, inside each window
+    for start in (50, 150):
+        window = inside(start + 0.5, start + 53.8)
+        assert steps[window].max() < 0.2
+        assert 0.1 < numpy.median(steps[window]) < 0.19
+    outside = inside(110, 148) | inside(210, 248)
+    assert outside.sum() <= 10 and steps[outside].max() >= 10
 
 
 def test_mismatch_seed_list():
