@@ -14,20 +14,24 @@ from hrsim.measure import (centre_tap, judged, pick_code, shifted,
 
 def bench():
     header, netlist, folder, vdd = command.environment()
-    trim = command.trim(header, netlist, folder)
+
+    # At the tester condition the whole-array run is the trim, so its
+    # margins are moved to the kept code instead of simulated again. Its
+    # reads were all right at the code it ran. Elsewhere the trim reads
+    # two rows and the corner run reads every cell at the kept code.
+    tester = command.at_tester_condition()
+    trim = command.trim(header, netlist, folder,
+                        command.corner_cycles if tester
+                        else command.two_row_cycles)
     print(f"# trim run at code {trim.run_code}, window centre at tap "
           f"{centre_tap(trim.margins, trim.run_code, command.TESTER_VDD):.2f}")
-
-    # At the tester condition the trim run is this run's own cycles, so its
-    # margins are moved to the kept code instead of simulated again. Its
-    # reads were all right at the code it ran.
-    if command.at_tester_condition():
+    if tester:
         found = shifted(trim.margins, trim.run_code, trim.code, vdd)
         errors = []
     else:
         found, errors = command.reads(
             header, netlist, folder,
-            command.checker_cycles(tap_of_code(trim.code)), vdd, "margin")
+            command.corner_cycles(tap_of_code(trim.code)), vdd, "margin")
     for cycle, column, bit in errors:
         print(f"# misread: cycle {cycle}, column {column}, stored {bit}")
 

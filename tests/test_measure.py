@@ -8,7 +8,7 @@ import numpy
 import pytest
 
 from hrsim import command
-from hrsim.macro import Cycle, Schedule
+from hrsim.macro import Cycle, Schedule, expected_words
 from hrsim.measure import (FIRST_TRIM_TAP, centre_tap, decision_margins,
                            judged, pick_code, read_errors, retention,
                            shifted, tap_of_code, worst)
@@ -290,3 +290,64 @@ def test_tester_condition_from_the_run(monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP")
     with pytest.raises(SimulationError):
         command.at_tester_condition()
+
+
+# ---------------------------------------------------------------------------
+# Trim and corner cycles
+# ---------------------------------------------------------------------------
+def active(cycles):
+    return [(c.op, c.row, c.data if c.op == "write" else None)
+            for c in cycles if c.op != "idle"]
+
+
+def test_two_row_trim_cycles():
+    cycles = command.two_row_cycles(tap_of_code(5))
+    assert all(c.tap == tap_of_code(5) for c in cycles)
+    assert len(cycles) == command.LEAD_IN + 8
+    assert active(cycles) == [
+        ("write", 0, 0xAAAA), ("write", 15, 0x5555),
+        ("read", 0, None), ("read", 15, None),
+        ("write", 0, 0x5555), ("write", 15, 0xAAAA),
+        ("read", 0, None), ("read", 15, None)]
+    words = list(expected_words(cycles).values())
+    assert words == [0xAAAA, 0x5555, 0x5555, 0xAAAA]
+
+
+def test_corner_cycles_end_in_solid_words():
+    cycles = command.corner_cycles(tap_of_code(8))
+    assert len(cycles) == command.LEAD_IN + 68
+    reads = [(c.row, expected_words(cycles)[k])
+             for k, c in enumerate(cycles) if c.op == "read"]
+    assert len(reads) == 34
+    # every row in both polarities of the checkerboard
+    for row in range(16):
+        assert {w for r, w in reads[:32] if r == row} == {0xAAAA, 0x5555}
+    assert active(cycles)[-4:] == [
+        ("write", 0, 0x0000), ("write", 15, 0xFFFF),
+        ("read", 0, None), ("read", 15, None)]
+    assert reads[-2:] == [(0, 0x0000), (15, 0xFFFF)]
+
+
+def test_solid_rows_are_near_and_far_with_both_words():
+    assert set(command.SOLID_ROWS) == {0, 15}
+    assert sorted(command.SOLID_ROWS.values()) == [0x0000, 0xFFFF]
+    assert command.TRIM_ROWS == (0, 15)
+
+
+def test_trim_runs_the_cycles_it_is_given(monkeypatch):
+    margins = [(0, 0, 1, 0.05), (0, 1, 0, 0.05)]
+    runs = []
+
+    def reads(header, netlist, folder, cycles, vdd, name, gmin=1e-12):
+        runs.append((name, vdd, len(cycles), header))
+        return margins, []
+    monkeypatch.setattr(command, "reads", reads)
+    command.trim(HEADER.replace("27", "85").replace("1.8", "1.98"),
+                 "cells.spice", pathlib.Path("."))
+    command.trim(HEADER, "cells.spice", pathlib.Path("."),
+                 command.corner_cycles)
+    assert [r[:3] for r in runs] == [
+        ("trim", 1.8, command.LEAD_IN + 8),
+        ("trim", 1.8, command.LEAD_IN + 68)]
+    # the trim runs at the tester condition whatever the corner
+    assert ".temp 27" in runs[0][3] and ".param vdd=1.8" in runs[0][3]
