@@ -15,7 +15,10 @@ was then read as netlists and as waveforms of one write and read at ss and
 ff (rows W1 to W3), and the changed plan was worked through once more (rows
 S1 to S4). Each failing case is listed below with its severity, the fix
 taken, and the bench or test that covers it. Cases whose part is not built
-yet name the pending item that holds them.
+yet name the pending item that holds them. Rows Y1 to Y4 come from the
+review of the change that makes room in CI: checkerboard judged on the
+margin bench's mismatch samples, a two-row trim, a gated core clock and
+test-mode waits that cost the solver almost nothing.
 
 .. list-table::
    :header-rows: 1
@@ -164,3 +167,44 @@ yet name the pending item that holds them.
      - not built yet: the guard within 2.75 mV of 50 mV over each range,
        checked by the hr_ref and logic benches
      - pending (guard_constant, logic_bench)
+   * - Y1
+     - With checkerboard judged on the margin bench and rw at tt alone, no
+       bench would read a solid word at ss, sf or fs, although an all-0
+       word misread at ss in the first cut while checkerboard read right
+     - serious
+     - every corner run of the margin bench also writes and reads an all-0
+       word in row 0 and an all-1 word in row 15, counted in read_errors
+       and margin_mv
+     - checkerboard and sense_margin (margin bench, every corner and
+       sample)
+   * - Y2
+     - With the clock gate in hr_ctrl, a read runs from the macro's clock
+       through the gate's latch and AND, but the access bench drove
+       hr_core's clk directly, so the gate's delay was in no row
+     - serious
+     - the access bench places the transistor netlist of the kit's
+       sky130_fd_sc_hd__dlclkp_1 with 10.2 fF of wire between the bench
+       clock and hr_core's clk, and times dout from the gate's CLK
+     - access_time
+   * - Y3
+     - The first budgets of this change did not follow from the measured
+       cost of a time point, a cycle and a run's setup, and signoff runs
+       the retention bench at tt, 85 C once model_agreement names it
+     - serious
+     - budgets restated from measured costs (margin 235, testmode 100,
+       retention 40, rw 12 core-minutes); the retention bench holds both
+       polarities in one transient and checks gmin on the reads around
+       the crossing
+     - the README's table of core-minutes per bench from the clean-clone
+       CI run
+   * - Y4
+     - The testmode deck tied cs, we, addr and din low, so a gate whose
+       enable came from the sequencer alone would give the core no edge
+       for a SoC access while every row passed
+     - serious
+     - an Icarus test of hr_ctrl alone counts gated-clock pulses against
+       SoC requests and test-mode accesses, checks every edge against the
+       clock and its width, and runs a gate without its latch as a known
+       failure; the testmode deck makes a SoC write and read before
+       tm_start and gives no pass_flag when the read is wrong
+     - tests/test_clkgate.py; testmode

@@ -14,15 +14,18 @@ by a one-tap guard, to set each die's refresh interval.
 ## 1 Block diagram
 
 The transistor core hr_core holds the array and its periphery. The
-SystemVerilog block hr_ctrl latches the requests of the SoC and runs the
-test mode.
+SystemVerilog block hr_ctrl latches the requests of the SoC, runs the test
+mode and gates the core's clock: a latch-based gate of the kind of the
+kit's sky130_fd_sc_hd__dlclkp passes a clock edge to hr_core only in a
+cycle with a SoC request or a test-mode access, so idle cycles and
+test-mode waits move nothing in the core.
 
 ```
  SoC ──► hr_ctrl ──row[15:0] wen ren──► hr_wldrv x16 ──wwl rwl──► hr_array 16 x (16 + replica)
  rst_n   (latches,  ──din[15:0]───────► hr_wdrv  x16 ──wbl────────►   │ rbl[15:0]   │ rbl_rep
  trim    test seq)  ──tap[4:0]────────► hr_ref ──vref──► hr_sa x16 ◄──┘             │
  test    ◄──────────────────────────────────────────────────────dout[15:0]           │
- clk ─────────────────────────────────► hr_timing ◄──────────────────────────────────┘
+ clk ───► (clock gate) ──core_clk──────► hr_timing ◄──────────────────────────────────┘
                                          (pulses, pre_n, sae, wdrive, park, vrep)
 ```
 

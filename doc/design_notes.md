@@ -119,6 +119,17 @@ default charge tolerance of 10 fC until 12.1.
 | 9.4 | A whole-macro cycle costs about 1.6 times as much as before | the 3 fC charge tolerance of 12.1 resolves every fast edge of the periphery, about 1.4 times the time points and more Newton iterations | rw reads solid words in alternate rows (98 cycles instead of 130); the tanh edges that would have cut the idle cycles were dropped (12.2); open (ci_time) |
 | 9.5 | A margin sweep started beside CI made every trim run of CI exit with signal 9 | each ngspice run of the macro holds 1.8 GB, and sixteen runs overfilled the 24 GB of the machine, so the kernel ended runs of both | CI was started again alone; a sweep beside CI runs at most four samples at a time, at nice 19 and with its OOM score raised, so that the kernel ends its runs first |
 | 9.6 | The clean-clone run of 1976b99 took 5020 s on 8 cores (570 core-minutes), still above the 45-minute aim | with the 3 fC tolerance and 1 ns steps, a 440 ns piece of the rw deck at tt, run by hand with rusage, took 14553 Newton iterations over 3316 time points, 60% of the time in device evaluation and 27% in KLU factoring, about 55 ms per point; an idle cycle takes about 50 points, a write or read of rw about 125, and a testmode cycle about 70 idle and 290 active, where the sequencer drives the macro through XSPICE bridges (pieces of the testmode deck at tt: 3934 points in 400 ns, 3823 with the step cap); the locked rows need 45 margin runs of 66 cycles, five testmode runs of 265 cycles and about 700 other cycles | three attempts are recorded: spaced-read retention and the tt trim run reused as the margin run (9.1), rw at 98 cycles with tanh edges tried (9.4, 12.2), and gear integration (37% more points on the testmode deck, dropped) with the step cap that replaced the 3 fC tolerance at about equal cost (12.5). The aim is not met; ci_time stays in signoff/pending with 5020 s |
+| 9.7 | The margin row ran 45 whole-macro runs of 66 cycles (334 core-minutes in the CI run of 5a6c4d0), and rw ran 130 cycles at every corner for the checkerboard row | every sample away from the tester condition trimmed on the whole array, and checkerboard was judged on a run without mismatch | checkerboard is judged on the margin bench's mismatch samples, which write and read checkerboard and inverse in every row at the trimmed code, and rw runs at tt alone. Away from tt each sample trims from rows 0 and 15 alone (8 cycles, about 1450 time points and 75 s), then reads the whole array (68 cycles, about 10300 points and 520 s at ss, 152 points a cycle). At ss the two-row trim kept code 7 for samples 1 and 2, one code below the whole-array trim of sample 1 in the landed CI, which cost 47 mV of worst margin (418.6 against 466.0 mV); sample 2 kept its code (416.3 against 416.4 mV) |
+| 9.8 | Without solid words at every corner, an all-0 word misread at ss would go unseen (review Y1) | rw, the only bench with solid words, now runs at tt alone | the corner run adds an all-0 word in row 0, nearest the amplifiers, where the first cut misread one, and an all-1 word in row 15 at the far end of the bitlines (4 cycles). At ss the all-1 word lowered sample 1's worst stored-1 margin in row 15 from 547.3 to 533.7 mV, and the all-0 word stood within 2 mV of checkerboard |
+| 9.9 | Two idle lead-in cycles began every run | kept from the first cut to let the periphery settle | dropped. With them back, the worst margins of ss samples 1 and 2 were 418.80 and 416.42 mV against 418.61 and 416.33 mV, and the largest difference over all 544 cells of each corner run was 0.84 and 3.50 mV |
+| 9.10 | The retention bench took 38 core-minutes at ff alone, and signoff also runs it at ff, 85 C and tt, 85 C for the model's agreement | 63 reads a transient from 1 us to 50 ms, a whole-array trim, a transient for each polarity and a whole gmin transient | a two-row trim; 24 reads a transient (1 us, 10 us, 100 us, 1 ms, 2 ms, then six an octave from 4 to 32 ms), a crossing outside the dense reads failing the run; both polarities in one transient (1s in the even columns of row 15, 0s in its odd ones, every other row the opposite word, so every column still leaks against its critical cell); the gmin transient reads only around the crossing; a fixed 40 us hold step. At ff one run took 10.3 minutes against about 16 with a transient for each polarity |
+| 9.11 | With both polarities in one transient, ff retention was 17417 us, 2.4% under the landed 17847.73 us | the read at 17959 us misread with about 30 mV of input and counted at 0 mV, where the run with a transient for each polarity had read 30.0 mV; the reads of a run with holds have only the 3 fC charge tolerance, with no step cap | kept and stated in the README, since the misread shortens the figure rather than flattering it; step control of the held reads is open. A step grid over each access, from an XSPICE triangle source on a node of its own whose corners are temporary breakpoints (taken without the order cut of a PWL corner), held a uniform 0.2 ns step on a small RC deck, but on the macro it took 23891 accepted points in the held transient at ff against 6342 at 3 fC, about 570 points an access, and was dropped |
+| 9.12 | The access row timed a read from hr_core's clock pin, which the clock gate now feeds (review Y2) | the gate's latch and AND sit between the macro's clock and the core | the access deck places the kit's sky130_fd_sc_hd__dlclkp_1 as transistors with 10.2 fF of wire (120 um of met1 across the array) and about 4 fF of hr_timing's input. At ss access was 6.59 ns from the macro's clock against 6.15 ns from the core's pin before, 0.30 ns of it in the gate. dlclkp_2 and _4 would take 0.05 and 0.08 ns off at ss by the kit's Liberty, so the smallest cell stays |
+| 9.13 | The testmode deck took 29 to 35 minutes a corner, about 172 of its 265 cycles waits in which the core only buffered the clock | every cycle clocked the core, the sequencer's clock came through an input bridge from a PWL pulse with breakpoints at each edge, and the 0.2 ns cap held every wait cycle to at least 100 points | hr_ctrl gates the core's clock, so only the 66 accesses (a SoC write and read, 32 test writes and 32 test reads) reach the core; the sequencer's clock is a d_osc into the co-simulated hr_ctrl; the global cap is gone. A wait cycle now takes 2 points and an access 254 to 293. The runs took 17.5 minutes at tt (19507 accepted points), 18.9 at ss and 21.0 at ff, one run at a time or two side by side |
+| 9.14 | The first run of the quiet-wait deck at tt ended with six "time reversal" errors from the Icarus shim, which void the run | d_cosim advances Icarus at each time point it is given; a long step past a clock edge at which an output changes is cut back to the edge, and when that retry is rejected the next point lies before Icarus' time | an XSPICE triangle source at 100 MHz on a node of its own puts a temporary breakpoint on every clock edge, so every edge is a time point; waits then step at most 10 ns. cosim_check.py fails a run whose log holds a time reversal or an event in the past |
+| 9.15 | A triangle source at 5 GHz over each access, which held a uniform 0.2 ns step on a small RC deck, took 535 points an access on the macro against 232 with the global cap, and about 570 points an access in the retention bench's held transient (9.11) | ngspice drops to first-order integration after every temporary breakpoint, and where the circuit asks for shorter steps each corner is followed by a run of tiny steps | two sines in quadrature at 400 MHz, switched on by a window from the rising edge of core_clk to 4 ns after its fall, drive dummy 1 pF capacitors whose truncation error keeps the step near 0.2 ns without breakpoints (largest step in a window 171.7 ps at tt, 173.9 ps at ff and 207.5 ps at ss). `make testmode-step` (doc/testmode_step.md) compared the deck with a global 0.2 ns cap at ss and ff: both pass flags and all 32 compared reads were the same, with no differing bit |
+| 9.16 | A co-simulated access costs about 230 points against about 140 a cycle in rw | any XSPICE event-driven device in a deck raises the count: the first 14 cycles of rw at tt took 136 points a write cycle as committed and 234 to 235 with an isolated d_osc added, into a dac_bridge, into a digital buffer alone, or at 1 Hz so that it made no event; device bypass off left rw at 1978 accepted points against 1982 | open; the core clock from a PWL source instead of the bridge (226 against 219 points an access), no flag loads (217.6 either way), breakpoints at the bridge ramp ends (261 against 254) and no step control at all (200 against 232) gave no cut worth its risk |
+| 9.17 | At the start of the quiet-wait run core_clk was unknown from about 6 to 21 ns and put 0.9 V on the core's clock | the gate's latch is unknown in Icarus until the clock has been low once | the bridge of the co-simulated outputs maps an unknown level to 0 V; the Icarus test of hr_ctrl checks that core_clk is known after reset |
 
 ## 10 Corner crossings
 
