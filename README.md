@@ -32,21 +32,22 @@ test-mode waits move nothing in the core.
 ## 2 Results
 
 The figures below come from the `signoff run` of .ci/run on a clean clone
-of commit 1976b99 (signoff 1.6c, 8 cores, 5020 s of wall time). Every bench
-of the macro ran on the drawn array, extracted with its wire capacitance,
-and on the schematic periphery with junction areas, with the sampled sense
-path and every macro transient's step capped at 0.2 ns (design notes 12.5).
-That run ended SIGNOFF OPEN for huiretain and SIGNOFF PASS for hr_array.
-The rows without a figure have no bench yet and stand in signoff/pending.
+of commit 7f1f3c9 with an empty HOME, on 8 cores with signoff 1.6c
+(3985 s of wall time). Every bench of the macro ran on the drawn array, extracted with
+its wire capacitance, and on the schematic periphery with junction areas.
+The access bench also ran the kit's sky130_fd_sc_hd__dlclkp_1 as
+transistors. That run ended SIGNOFF OPEN for huiretain and SIGNOFF PASS for
+hr_array. The rows without a figure have no bench yet and stand in
+signoff/pending.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
 | function_typical (rw.errors) | at most 0 bits | 0 | tt | met, extracted array |
-| checkerboard (rw.errors) | at most 0 bits | 0 | every corner | met, extracted array |
-| retention (retention_us) | at least 10 us | 17848 | ff | met, extracted array |
-| retention_stretch | at least 25 us | 17848 | ff | met, extracted array |
-| access_time (access_ns) | at most 8 ns | 6.15 | ss | met, extracted array |
-| sense_margin (margin_mv), 5 samples | at least 100 mV | 412.0 | ss sample 3 | met, extracted array |
+| checkerboard (margin.read_errors), 5 samples | at most 0 bits | 0 | every corner and sample | met, extracted array |
+| retention (retention_us) | at least 10 us | 17417 | ff | met, extracted array |
+| retention_stretch | at least 25 us | 17417 | ff | met, extracted array |
+| access_time (access_ns), from the macro's clock | at most 8 ns | 6.59 | ss | met, extracted array |
+| sense_margin (margin_mv), 5 samples | at least 100 mV | 363.7 | ss sample 3 | met, extracted array |
 | testmode (pass_flag) | at least 1 | 1 | every corner | met, extracted array |
 | power (power_uw) | at most 500 uW | 487.9 | tt | met, extracted array |
 | park_stability (phase_margin_deg) | at least 60 deg | 84.2 | ss | met, schematic |
@@ -55,37 +56,43 @@ The rows without a figure have no bench yet and stand in signoff/pending.
 | logic_bench, logic_reset | | none | | pending, no logic bench yet |
 | flow_violations, slack_slow, slack_fast | | none | | pending, no flow yet |
 
-Every sample trimmed at the tester condition (1.80 V, 27 C) to a code
-between 4 and 8 of the 16 (tt 6 and 7, ss 7 and 8, ff 4 and 5, sf 5, fs 7
-and 8), so each lies at least four codes from either end of the range, and
-the decks without trim run at the centre code 8. All 25 margin samples
-read every bit right, and the worst sense margin of each corner was
-412.0 mV at ss (sample 3), 698.1 at sf, 732.3 at fs, 745.3 at tt and
-935.0 mV at ff. A margin from these settings carries about 10% of step
-error (design notes 12.5). The two ss samples that misread in the run
-before, with a 3 fC charge tolerance and 1 ns steps, read right. Access at
-ss is 6.15 ns against 4.79 ns in that run, which stepped over the replica
-fall and the sae edge (design notes 12.6). The retention bench held worst
-data (a stored 1) on row 15 of every column, and a tenfold lower gmin moved
-the result by 1.92%. Both planted faults were caught: the park-loop slip
-fails park_stability at fs (56.4 deg) and the broken replica contact fails
-LVS.
+Each margin sample was trimmed at the tester condition (1.80 V, 27 C) from
+rows 0 and 15 alone, except at tt, where the whole-array run is the trim.
+The samples kept codes 4 to 8 (tt 6 and 7, ss 6 and 7, ff 4, sf 4 and 5,
+fs 7 and 8), then wrote and read checkerboard and inverse in every row
+and an all-0 word in row 0 and an all-1 word in row 15 at the corner. All
+25 read every bit right. The worst sense margin of each corner was
+363.7 mV at ss (sample 3), 645.3 at sf, 740.3 at fs, 750.6 at tt and
+925.2 mV at ff. The ss figure is 48 mV below the 412.0 mV of the last
+landed run (commit 1976b99), where the same sample trimmed on the whole
+array to a code one step higher. A margin from these settings carries
+about 10% of step error (design notes 12.5).
 
-The hr_sa block bench, run outside CI through `signoff sim` at tt, ss and
-ff on the schematic periphery of commit 1976b99 (the CI run's netlists and
-settings), with the real hr_ref, sixteen loaded columns and solid words at
-vdd and at 0 V, decided every input of 25 mV or more at taps 14, 23 and 31
-at tt, ss and ff, with offsets within 4.7 mV and decision delays of at most
-1.48 ns at ss (tap 14), 0.93 ns elsewhere at ss and 0.83 ns at tt and ff.
-The shortest bench of every block was also run once at the crossings of
-the specification's ranges on the same commit, on the schematic blocks
-and the extracted array (`make crossings`, doc/crossings.md), and all 84
-conditions were met.
-The seeded margin sweep (`make mismatch`, doc/mismatch.md) ran outside CI
-on the same commit, on the extracted array and the schematic periphery,
-as sweeps of ten samples for three seed bases side by side: all 30 samples at ss and all 30 at ff met the row and read every bit
-right, with worst margins of 350.1 mV at ss (sample 20003) and 929.9 mV at
-ff (sample 10003), and trim codes 6 to 9 at ss and 4 and 5 at ff.
+Retention held worst data (a stored 1) on row 15, which holds 1s in the
+even columns and 0s in the odd ones, and a tenfold lower gmin moved it by
+3.26% at ff. The ff figure is 2.4% below the 17848 us of the last landed
+run because its read at 17959 us misread with about 30 mV of input and
+counts at 0 mV. The reads of a run with holds have only the 3 fC charge
+tolerance, not the 0.2 ns step cap of the other benches (design notes
+9.11). At tt, 85 C, which signoff now runs for the model's agreement,
+retention was 10945 us (code 5, gmin shift 0.37%).
+
+Access is timed from the macro's clock through the clock-gate cell, which
+took 0.30 ns of the 6.59 ns at ss in the same run.
+The testmode deck makes a SoC write of 3c96 to row 9 and reads it back
+before the test run. It read back right at every corner, and the pass flag
+was 1. Its pass flag and all 32 compared reads were the same as with a
+global 0.2 ns step cap at ss and ff (`make testmode-step`,
+doc/testmode_step.md), in runs on the extracted array outside CI. The
+park-loop fault was caught (park_stability) and the broken replica
+contact fails LVS of hr_array.
+
+The hr_sa block bench, the corner crossings (doc/crossings.md, all 84
+conditions met) and the seeded margin sweep (doc/mismatch.md, all 30
+samples at ss and 30 at ff met with no read error, worst margins 350.1 mV
+at ss and 929.9 mV at ff) were run outside CI on the circuit of commit
+1976b99, which this change does not touch, with the whole-array trim of
+that commit. They were not run again.
 
 ## 3 Layout
 
@@ -120,31 +127,37 @@ via3, which cover every cell.
 ## 4 CI time
 
 Each bench's cost below is the sum of its ngspice runs in the CI run of
-section 2, each from the creation of its deck to the last write of its log,
-while up to eight runs shared the eight cores. Every ngspice run of the
-macro holds 1.8 GB.
+section 2, each from the creation of its deck to the last write of its
+log. Eight runs shared the eight cores for most of the run, and each took
+1.3 to 1.7 times as long as the same run at one corner with few others
+beside it (a margin run at tt 14 to 15 minutes against 8.7, a testmode run
+27 to 29 minutes against 17.5 to 21). Every ngspice run of the macro holds
+1.8 to 2.4 GB.
 
-| Bench | ngspice runs | Core-minutes | Longest run (min) |
-|---|---|---|---|
-| margin | 45 | 333.5 | 8.2 |
-| testmode | 5 | 144.1 | 29.5 |
-| rw | 5 | 50.8 | 10.5 |
-| retention | 4 | 38.2 | 10.7 |
-| power | 1 | 2.5 | 2.5 |
-| access | 1 | 1.0 | 1.0 |
-| park | 5 | 0.1 | 0.0 |
-| hr_array (DRC, LVS, extraction, bench, fault) | | about 1 | |
-| Total | | 570 | |
+| Bench | ngspice runs | Core-minutes | Longest run (min) | Budget |
+|---|---|---|---|---|
+| margin (20 two-row trims, 25 whole-array runs) | 45 | 298.6 | 14.9 | 235 |
+| testmode | 5 | 141.0 | 28.8 | 100 |
+| retention (ff, ff at 85 C, tt at 85 C) | 9 | 43.4 | 8.7 | 40 |
+| rw (tt) | 1 | 13.2 | 13.2 | 12 |
+| power | 1 | 3.1 | 3.1 | |
+| access | 1 | 1.0 | 1.0 | |
+| park | 5 | 0.0 | 0.0 | |
+| hr_array (DRC, LVS, extraction, bench, fault) | | about 1 | | |
+| Total | | 500.3 | | 400 |
 
-The whole run took 5020 s, above the 30 minutes that CI aims at and above
-the 45-minute aim of this stage, so ci_time stands in signoff/pending with
-that figure and its three recorded attempts (design notes 9.6). The
-locked rows need about 5,000 whole-macro cycles, at about 7 s of CPU each
-(about 55 ms per time point and 50 to 290 time points per cycle), so a
-machine with two cores would take more than four hours. signoff starts the
-runs in the order of the locked rows, so the five testmode runs (about 29
-minutes each) start after the last margin run and form the tail. The
-block benches are not run by `signoff run`, because no row uses them.
+The whole run took 3985 s (66.4 minutes), 17 minutes less than the last
+landed run of 1976b99 (5020 s, 570 core-minutes), but above its 55-minute
+and 400 core-minute budget and the 45-minute aim, so ci_time stays in
+signoff/pending. The same 500 core-minutes would take about 4.2 hours on a
+machine with 2 cores. signoff runs the retention bench at ff and again at
+ff, 85 C, the same condition, because the retention and model_agreement
+rows name it in two ways, which costs about 14 core-minutes. The testmode
+waits now take 2 time points a cycle, but an access in the co-simulated
+deck takes 254 to 293 points against about 150 in the margin runs, and any
+XSPICE event-driven device in a deck raises the point count of a cycle by
+about 70% (design notes 9.16). The block benches and the record benches
+are not run by `signoff run`, because no row uses them.
 
 ## 5 Running
 
@@ -155,18 +168,20 @@ The main bench writes and reads back checkerboard, inverse and solid words
 
 Each block bench runs the same way through the sign-off configuration,
 which holds the corners (`make sim BENCH=sa CORNER=ss`). The measurement
-code, the sizing-table readers and the figure guards of the decks have
-their own tests:
+code, the sizing-table readers, the figure guards of the decks and the
+clock gate of hr_ctrl (an Icarus testbench) have their own tests:
 
     make test
 
 CI runs `.ci/run`, which builds the co-simulated sequencer, the generated
 netlists and the array GDS from source, runs the tests, then `signoff run`
 on every configuration in signoff/ and prints the open items of
-signoff/pending. Two records are kept outside CI: `make crossings` runs the
-shortest bench of every block at the corner crossings and writes
-doc/crossings.md, and `make mismatch` runs 30 seeded samples of the margin
-bench at ss and ff.
+signoff/pending. Three records are kept outside CI: `make crossings` runs
+the shortest bench of every block at the corner crossings and writes
+doc/crossings.md, `make mismatch` runs 30 seeded samples of the margin
+bench at ss and ff, and `make testmode-step` runs the testmode deck at ss
+and ff once as committed and once with a global 0.2 ns step cap, and
+compares the pass flag and every compared read (doc/testmode_step.md).
 
 ## 6 Tools
 
@@ -177,8 +192,9 @@ off. SIGNOFF OPEN means that every failure is on the pending list. The
 benches also need ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen
 and KLayout (run by signoff for DRC, LVS and extraction), and Python 3 with
 NumPy, pytest and gdstk. The layout picture needs the Python that carries
-the klayout module ($PYTHON_EXE). The SKY130 models are read from
-$PDK_ROOT.
+the klayout module ($PYTHON_EXE). The SKY130 models, and the transistor
+netlist of the sky130_fd_sc_hd clock-gate cell that the access bench
+places, are read from $PDK_ROOT.
 
 ## 7 Files
 
@@ -188,13 +204,13 @@ The sources are laid out as follows.
 |---|---|
 | spice/ | one subcircuit per block; hr_array and hr_core are typed out by gen_array.py and gen_core.py |
 | layout/ | hr_array.py, the gdstk layout of the array, and render.py for its picture |
-| rtl/ | hr_ctrl and its d_cosim wrapper |
-| benches/ | sign-off decks (rw, access, power and testmode generated by gen_decks.py; park and array by hand) and the margin and retention command benches |
+| rtl/ | hr_ctrl, its clock gate hr_clkgate and its d_cosim wrapper |
+| benches/ | sign-off decks (rw, access, power and testmode generated by gen_decks.py; park and array by hand), the margin and retention command benches, and the testmode step record |
 | benches/blocks/ | block testbenches, each a bench of signoff/huiretain.toml |
 | hrsim/ | stimulus, ngspice runs and the margin, trim and retention measurements |
 | char/ | gm/ID, delay and leakage tables of the kit devices, generated by char.py |
 | crossings/ | the configuration and runner of the corner crossings |
-| doc/ | design review, design notes, the crossing table and the mismatch table |
+| doc/ | design review, design notes, and the crossing, mismatch and testmode step records |
 | tests/ | pytest tests; written inputs in tests/cases, planted faults in tests/faults |
 
 ## 8 Open items
@@ -204,5 +220,8 @@ signoff/pending, which CI prints. The real-number model, the logic bench
 and the OpenROAD flow of hr_ctrl are not written, and the two planted
 faults that belong to them come with those parts. The guard is one string
 tap, so it is 45 mV at 1.62 V and 55 mV at 1.98 V. The seeded margin sweep
-of `make mismatch` has not been run in full on the sampled sense path, and
-CI takes longer than its aim (section 4).
+of `make mismatch` has not been run with the two-row trim, so it does not
+yet state how often that trim keeps another code than a trim from every
+cell. The reads of the retention bench, which holds for milliseconds,
+still have only the 3 fC charge tolerance, and one of them misread with
+about 30 mV of input at ff (design notes 9.11).

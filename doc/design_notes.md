@@ -130,6 +130,7 @@ default charge tolerance of 10 fC until 12.1.
 | 9.15 | A triangle source at 5 GHz over each access, which held a uniform 0.2 ns step on a small RC deck, took 535 points an access on the macro against 232 with the global cap, and about 570 points an access in the retention bench's held transient (9.11) | ngspice drops to first-order integration after every temporary breakpoint, and where the circuit asks for shorter steps each corner is followed by a run of tiny steps | two sines in quadrature at 400 MHz, switched on by a window from the rising edge of core_clk to 4 ns after its fall, drive dummy 1 pF capacitors whose truncation error keeps the step near 0.2 ns without breakpoints (largest step in a window 171.7 ps at tt, 173.9 ps at ff and 207.5 ps at ss). `make testmode-step` (doc/testmode_step.md) compared the deck with a global 0.2 ns cap at ss and ff: both pass flags and all 32 compared reads were the same, with no differing bit |
 | 9.16 | A co-simulated access costs about 230 points against about 140 a cycle in rw | any XSPICE event-driven device in a deck raises the count: the first 14 cycles of rw at tt took 136 points a write cycle as committed and 234 to 235 with an isolated d_osc added, into a dac_bridge, into a digital buffer alone, or at 1 Hz so that it made no event; device bypass off left rw at 1978 accepted points against 1982 | open; the core clock from a PWL source instead of the bridge (226 against 219 points an access), no flag loads (217.6 either way), breakpoints at the bridge ramp ends (261 against 254) and no step control at all (200 against 232) gave no cut worth its risk |
 | 9.17 | At the start of the quiet-wait run core_clk was unknown from about 6 to 21 ns and put 0.9 V on the core's clock | the gate's latch is unknown in Icarus until the clock has been low once | the bridge of the co-simulated outputs maps an unknown level to 0 V; the Icarus test of hr_ctrl checks that core_clk is known after reset |
+| 9.18 | The clean-clone CI run of 7f1f3c9 took 3985 s on 8 cores and 500 core-minutes (margin 299, testmode 141, retention 43, rw 13), against a budget of 55 minutes and 400 core-minutes | with eight runs side by side every run took 1.3 to 1.7 times as long as alone (a margin run at tt 14 to 15 minutes against 8.7, a testmode run 27 to 29 against 17.5 to 21); signoff ran the retention bench twice at ff (ff, and ff at 85 C for model_agreement); the co-simulated accesses cost 254 to 293 points each (9.16) | open (ci_time). The run is 17 minutes and 70 core-minutes shorter than the last landing, and every row met before is met. Levers left: fewer runs side by side where memory bandwidth sets the pace, the event-driven cost of a co-simulated cycle, and the critical row and column netlist for the extracted rows |
 
 ## 10 Corner crossings
 

@@ -6,8 +6,9 @@ in idle and wait cycles. `make testmode-step` runs the deck as committed and
 a copy with a global 0.2 ns step cap and no sines, at ss and ff, and
 compares the pass flag and the dout word at the sampling edge of every read
 that the sequencer compares. The tables below come from that target, run
-on the extracted array and the schematic periphery with the deck of the
-CI-room change (two runs side by side, 64 minutes in all).
+on the extracted array and the schematic periphery with the deck of commit
+78380ce, which differs from the recorded runs' deck only in comments and
+line wrapping (two runs side by side, 64 minutes in all).
 
 ## ss
 
