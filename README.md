@@ -63,9 +63,12 @@ fs 7 and 8), then wrote and read checkerboard and inverse in every row
 and an all-0 word in row 0 and an all-1 word in row 15 at the corner. All
 25 read every bit right. The worst sense margin of each corner was
 363.7 mV at ss (sample 3), 645.3 at sf, 740.3 at fs, 750.6 at tt and
-925.2 mV at ff. The ss figure is 48 mV below the 412.0 mV of the last
-landed run (commit 1976b99), where the same sample trimmed on the whole
-array to a code one step higher. A margin from these settings carries
+925.2 mV at ff. Against the whole-array trims of the last landed run
+(commit 1976b99, doc/mismatch.md samples 1 to 5), the two-row trim kept a
+code one step lower for ss samples 1, 3 and 5 and ff sample 4, and the
+same code for the other six samples at ss and ff. That cost 47, 48 and
+50 mV of worst margin at ss (466.0 to 418.6, 412.0 to 363.7 and 487.5 to
+438.0 mV) and 14.5 mV at ff (939.7 to 925.2 mV). A margin from these settings carries
 about 10% of step error (design notes 12.5).
 
 Retention held worst data (a stored 1) on row 15, which holds 1s in the
