@@ -14,11 +14,15 @@ all: rtl
 # ---------------------------------------------------------------------------
 # Built from source
 # ---------------------------------------------------------------------------
-rtl: build/hr_ctrl.vvp
+rtl: build/hr_ctrl.vvp build/gates/hr_ctrl_gates.spice
 
 build/hr_ctrl.vvp: rtl/hr_clkgate.sv rtl/hr_ctrl.sv rtl/hr_ctrl_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -s hr_ctrl_cosim -o $@ $^
+
+# hr_ctrl in kit cells for the power bench (Yosys, then Magic for the views)
+build/gates/hr_ctrl_gates.spice: rtl/hr_clkgate.sv rtl/hr_ctrl.sv rtl/synth.py
+	$(PYTHON) rtl/synth.py
 
 # generated netlists and decks, committed beside their scripts
 netlists:

@@ -11,10 +11,10 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from hrsim.macro import (ALL_ONE, CLOCK_OHMS, COLUMNS, EDGE, PERIOD, ROWS,
-                         SOURCE_OHMS, Cycle, Schedule, checker_word,
-                         clock_gate, core_instance, expected_words, options,
-                         saves, sources, tran)
+from hrsim.macro import (ALL_ONE, CLOCK_OHMS, CLOCK_WIRE, COLUMNS, EDGE,
+                         PERIOD, ROWS, SOURCE_OHMS, Cycle, Schedule,
+                         checker_word, clock_gate, core_instance,
+                         expected_words, options, pwl, saves, sources, tran)
 from hrsim.measure import tap_of_code
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -62,10 +62,14 @@ def finished(bench, stop):
             "end"]
 
 
-def linearize():
+def linearize(carry=()):
     """linearize makes a new plot, which does not hold the vectors that let
-    made before it, so the miss count crosses over in a variable."""
-    return ['set carried = "$&missed"', "linearize", "let missed = $carried"]
+    made before it, so the miss count and the scalars in CARRY cross over
+    in variables."""
+    names = {"missed": "carried"}
+    names.update((n, f"carried_{n}") for n in carry)
+    return ([f'set {v} = "$&{n}"' for n, v in names.items()] + ["linearize"]
+            + [f"let {n} = ${v}" for n, v in names.items()])
 
 
 def read_check(label, word, index, columns=COLUMNS):
@@ -199,6 +203,35 @@ def access_deck():
 # ---------------------------------------------------------------------------
 # power: alternating writes and reads of all 16 columns at 50 MHz
 # ---------------------------------------------------------------------------
+CTRL_GATES = "$ROOT/build/gates/hr_ctrl_gates.spice"
+SOC_BUFFER = "sky130_fd_sc_hd__buf_2"
+ROUTE_LOAD = "10f"          # hr_ctrl output to the core's pin
+RESET_RELEASE = 5e-9
+
+
+def soc_buffer(name, source, net):
+    return (f"X{name} {source} vss vss vdd_soc vdd_soc {net} {SOC_BUFFER}")
+
+
+def controller(trim, core_inputs):
+    """hr_ctrl in kit cells on its own supply. Static SoC inputs are tied
+    to the SoC's rails; no test run is started."""
+    code = ["vdd_soc" if trim >> b & 1 else "vss" for b in range(4)]
+    ports = (["clk", "rst_n", "cs", "we"] + [f"addr{b}" for b in range(4)]
+             + [f"soc_din{c}" for c in range(COLUMNS)] + code
+             + ["vss"] + ["vss"] * 8 + ["vss"]
+             + [f"dout{c}" for c in range(COLUMNS)]
+             + ["tm_busy", "tm_done", "tm_pass", "tm_err"] + core_inputs
+             + ["core_clk", "vdd_ctrl", "vss", "hr_ctrl_gates"])
+    lines, line = [], "Xctrl"
+    for port in ports:
+        if len(line) + len(port) > 76:
+            lines.append(line)
+            line = "+"
+        line += " " + port
+    return "\n".join(lines + [line])
+
+
 def power_deck():
     warm, pairs = 2, 8
     cycles = idle(2)
@@ -208,20 +241,72 @@ def power_deck():
                             data=checker_word(pair), tap=TAP))
         cycles.append(Cycle("read", row=row, tap=TAP))
     schedule = Schedule(cycles)
+    expected = expected_words(cycles)
     start = schedule.starts[2 + 2 * warm]
     stop = start + 2 * pairs * PERIOD
-    lines = [head("huiretain supply power bench", "power.sp",
+    step = 1e-9
+
+    waves = schedule.soc_waves()
+    reset = [(0.0, False), (RESET_RELEASE, False),
+             (RESET_RELEASE + EDGE, True), (schedule.stop, True)]
+    stimulus = ["* SoC drivers, kit buffers on the SoC's own supply"]
+    for name, points in [("clk", waves.pop("clk")), ("rst_n", reset)] + [
+            (n, p) for n, p in waves.items()]:
+        net = f"soc_{name}" if name.startswith("din") else name
+        stimulus += [f"V{name} {name}_drive 0 {pwl(points)}",
+                     soc_buffer(f"b{name}", f"{name}_drive", net)]
+
+    core_inputs = ([f"row{r}" for r in range(ROWS)] + ["wen", "ren"]
+                   + [f"din{c}" for c in range(COLUMNS)]
+                   + [f"tap{b}" for b in range(5)])
+    routes = [f"Croute_{n} {n} 0 {ROUTE_LOAD}" for n in core_inputs]
+    routes.append(f"Croute_core_clk core_clk 0 {CLOCK_WIRE}")
+    soc_loads = ([soc_buffer(f"bdout{c}", f"dout{c}", f"soc_dout{c}")
+                  for c in range(COLUMNS)]
+                 + [f"Cflag_{n} {n} 0 20f"
+                    for n in ("tm_busy", "tm_done", "tm_pass", "tm_err")])
+
+    lines = [head("huiretain macro power bench", "power.sp",
                   "alternating writes and reads, every column"),
-             sources(schedule), "", core_instance(), "",
-             saves(["v(vdd)", "i(Vdd)"]), "",
-             ".control", "set num_threads=1",
-             tran(schedule.stop),
-             "let missed = 0"]
+             f".include {CTRL_GATES}", "",
+             "* supplies of the core and of hr_ctrl, each measured, and of",
+             "* the SoC side, which is not",
+             "Vdd vdd 0 {vdd}",
+             "Vctrl vdd_ctrl 0 {vdd}",
+             "Vsoc vdd_soc 0 {vdd}",
+             "Vss vss 0 0", ""]
+    lines += stimulus + ["", "* controller and its routes to the core",
+                         controller(NOMINAL_CODE, core_inputs)] + routes
+    lines += ["", core_instance(clock="core_clk"),
+              "* the SoC reads every dout"] + soc_loads
+    lines += ["", saves(["v(vdd)", "i(Vdd)", "i(Vctrl)"]
+                        + [f"v(dout{c})" for c in range(COLUMNS)]), "",
+              ".control", "set num_threads=1",
+              tran(schedule.stop),
+              "rusage all",
+              "let missed = 0"]
     lines += finished("power", schedule.stop)
-    lines += measure("supply", f"avg i(Vdd) from={start * 1e9:.3f}n "
-                     f"to={stop * 1e9:.3f}n")
-    lines += verdict("power", ["let power_uw = -supply * v(vdd)[0] * 1e6",
-                               'echo "power_uw = $&power_uw"'])
+    window = f"from={start * 1e9:.3f}n to={stop * 1e9:.3f}n"
+    lines += measure("core_supply", f"avg i(Vdd) {window}")
+    lines += measure("ctrl_supply", f"avg i(Vctrl) {window}")
+    lines += ["let core_uw = -core_supply * v(vdd)[0] * 1e6",
+              "let ctrl_uw = -ctrl_supply * v(vdd)[0] * 1e6"]
+    # Every read must return its word: a controller that failed to pass
+    # the requests on would leave the core idle and the figure low.
+    lines += linearize(("core_uw", "ctrl_uw"))
+    lines += ["let errors = 0"] + half_supply()
+    for k, word in expected.items():
+        index = round((schedule.starts[k] + SAMPLE) / step)
+        lines += read_check(f"cycle {k}, row {cycles[k].row}", word, index)
+    lines += ["if errors gt 0",
+              "  let missed = missed + 1",
+              '  echo "power: $&errors bits read back wrong"',
+              "end"]
+    lines += verdict("power", [
+        "let power_uw = core_uw + ctrl_uw",
+        'echo "core_uw = $&core_uw"',
+        'echo "ctrl_uw = $&ctrl_uw"',
+        'echo "power_uw = $&power_uw"'])
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

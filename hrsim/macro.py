@@ -10,6 +10,7 @@ HIGH = 10e-9
 EDGE = 0.2e-9
 FIRST_EDGE = 20e-9
 INPUT_LEAD = 8e-9          # inputs move 2 ns after the falling edge
+SOC_LAUNCH = 1e-9          # SoC requests move 1 ns after a rising edge
 SOURCE_OHMS = 1000
 CLOCK_OHMS = 200
 DOUT_LOAD = "20f"
@@ -113,6 +114,38 @@ class Schedule:
         points["clk"] = clock
         for name in points:
             points[name].append((self.stop, points[name][-1][1]))
+        return points
+
+
+    def soc_waves(self, launch=SOC_LAUNCH):
+        """Waveforms of the SoC's inputs to hr_ctrl: the request (cs, we,
+        addr, din) for each cycle moves LAUNCH after the rising edge of the
+        cycle before, as from the SoC's own flops, and the clock runs in
+        every cycle but a hold."""
+        names = (["cs", "we"] + [f"addr{b}" for b in range(4)]
+                 + [f"din{c}" for c in range(COLUMNS)])
+        state = {name: False for name in names}
+        points = {name: [(0.0, False)] for name in names}
+        for start, cycle in zip(self.starts, self.cycles):
+            new = dict(state)
+            active = cycle.op in ("write", "read")
+            new["cs"] = active
+            new["we"] = cycle.op == "write"
+            if active:
+                for b in range(4):
+                    new[f"addr{b}"] = bool(cycle.row >> b & 1)
+            if cycle.op == "write":
+                for c in range(COLUMNS):
+                    new[f"din{c}"] = bool(cycle.data >> c & 1)
+            change = start - PERIOD + launch
+            for name in names:
+                if new[name] != state[name]:
+                    points[name] += [(change, state[name]),
+                                     (change + EDGE, new[name])]
+            state = new
+        for name in names:
+            points[name].append((self.stop, state[name]))
+        points["clk"] = self.waves()["clk"]
         return points
 
 

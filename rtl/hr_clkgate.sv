@@ -9,11 +9,20 @@ module hr_clkgate (
     output logic gclk
 );
 
+`ifdef SYNTHESIS
+    // the kit's gate cell, which the access bench also places
+    sky130_fd_sc_hd__dlclkp_1 cell (
+        .CLK  (clk),
+        .GATE (enable),
+        .GCLK (gclk)
+    );
+`else
     logic enable_latched;
 
     always_latch
         if (!clk) enable_latched <= enable;
 
     assign gclk = clk && enable_latched;
+`endif
 
 endmodule
