@@ -77,7 +77,23 @@ module hr_ctrl (
     logic [14:0] read_index;
     assign read_index = count - hold;
 
-    always_ff @(posedge clk or negedge rst_ok) begin
+    // -----------------------------------------------------------------------
+    // Sequencer clock gate
+    // -----------------------------------------------------------------------
+    // Outside a test run every sequencer register holds its value, so its
+    // clock stops there. In normal operation only the reset synchroniser,
+    // the request latches and the two gates see clk.
+    logic seq_clk, seq_clk_en;
+
+    assign seq_clk_en = tm_start || (state != IDLE);
+
+    hr_clkgate seq_gate (
+        .clk    (clk),
+        .enable (seq_clk_en),
+        .gclk   (seq_clk)
+    );
+
+    always_ff @(posedge seq_clk or negedge rst_ok) begin
         if (!rst_ok) begin
             state        <= IDLE;
             polarity     <= 1'b1;
@@ -176,7 +192,7 @@ module hr_ctrl (
     // -----------------------------------------------------------------------
     // Tap arithmetic
     // -----------------------------------------------------------------------
-    // tap[4:0] is the string tap minus 18; code c sits at tap 19 + c, and the
+    // tap[4:0] is the string tap minus 14; code c sits at tap 15 + c, and the
     // guard moves one tap up for an expected 0 and one down for an expected 1.
     logic [4:0] trim_tap, guard_tap;
     assign trim_tap  = {1'b0, trim} + 5'd1;
@@ -185,7 +201,8 @@ module hr_ctrl (
     // -----------------------------------------------------------------------
     // Request decode and core-input latches, open while clk is low
     // -----------------------------------------------------------------------
-    logic [15:0] next_row, next_data;
+    logic [15:0] next_data;
+    logic [3:0]  next_addr, addr_held;
     logic        next_wen, next_ren;
     logic [4:0]  next_tap;
 
@@ -193,19 +210,19 @@ module hr_ctrl (
         if (state == RUN) begin
             next_wen  = seq_wen;
             next_ren  = seq_ren;
-            next_row  = (seq_wen || seq_ren) ? (16'd1 << seq_row) : 16'd0;
+            next_addr = seq_row;
             next_data = seq_data;
             next_tap  = guard_tap;
         end else if (tm_busy) begin
             next_wen  = 1'b0;
             next_ren  = 1'b0;
-            next_row  = 16'd0;
+            next_addr = 4'd0;
             next_data = 16'd0;
             next_tap  = trim_tap;
         end else begin
             next_wen  = cs && we;
             next_ren  = cs && !we;
-            next_row  = cs ? (16'd1 << addr) : 16'd0;
+            next_addr = addr;
             next_data = din;
             next_tap  = trim_tap;
         end
@@ -213,19 +230,48 @@ module hr_ctrl (
 
     always_latch begin
         if (!rst_ok) begin
-            wen   <= 1'b0;
-            ren   <= 1'b0;
-            row   <= 16'd0;
-            wdata <= 16'd0;
-            tap   <= trim_tap;
+            wen <= 1'b0;
+            ren <= 1'b0;
         end else if (!clk) begin
-            wen   <= next_wen;
-            ren   <= next_ren;
-            row   <= next_row;
-            wdata <= next_data;
-            tap   <= next_tap;
+            wen <= next_wen;
+            ren <= next_ren;
         end
     end
+
+    // Outside a test run the tap follows the static trim code directly, so
+    // its latches see no clock in normal operation. They load in the cycle
+    // that takes tm_start as well, so the tap holds its value across that
+    // edge and changes only while clk is low during a run.
+    logic [4:0] run_tap;
+
+    always_latch begin
+        if (!rst_ok)
+            run_tap <= trim_tap;
+        else if (!clk && (tm_busy || tm_start))
+            run_tap <= next_tap;
+    end
+
+    assign tap = tm_busy ? run_tap : trim_tap;
+
+    // The address latches open only before an access and the data latches
+    // only before a write, so a cycle clocks just the latches that it uses.
+    // Their enables still close on the rising edge of clk.
+    always_latch begin
+        if (!rst_ok)
+            addr_held <= 4'd0;
+        else if (!clk && (next_wen || next_ren))
+            addr_held <= next_addr;
+    end
+
+    always_latch begin
+        if (!rst_ok)
+            wdata <= 16'd0;
+        else if (!clk && next_wen)
+            wdata <= next_data;
+    end
+
+    // row decode behind the latches, so it too moves only while clk is low
+    assign row = (wen || ren) ? (16'd1 << addr_held) : 16'd0;
 
     // -----------------------------------------------------------------------
     // Core clock gate

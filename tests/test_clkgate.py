@@ -45,6 +45,7 @@ def test_gate_clocks_exactly_the_access_cycles(tmp_path):
     assert failures == 0, text
     assert checks >= FEWEST_CHECKS, text
     assert "test run: 240 cycles, 32 writes, 32 reads clocked" in text
+    assert "sequencer clock before the run: 0 pulses" in text
 
 
 def test_an_unlatched_gate_is_caught(tmp_path):

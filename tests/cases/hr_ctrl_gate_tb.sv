@@ -67,6 +67,15 @@ module hr_ctrl_gate_tb;
     end
 
     // ---------------------------------------------------------------------
+    // Sequencer clock
+    // ---------------------------------------------------------------------
+    // It may pulse only from the cycle that takes tm_start to the end of
+    // the run, so SoC traffic moves none of the sequencer's registers.
+    int seq_pulses = 0;
+
+    always @(posedge dut.seq_clk) if (reset_seen) seq_pulses++;
+
+    // ---------------------------------------------------------------------
     // Cycle drivers
     // ---------------------------------------------------------------------
     // Inputs move in the low phase, as the SoC drives them; the core sees the
@@ -132,11 +141,15 @@ module hr_ctrl_gate_tb;
     task automatic test_run();
         logic pulsed, access;
         int   cycles = 0, writes = 0, reads = 0, stray = 0, missing = 0;
+        int   seq_before;
         @(negedge clk);
         #2 tm_start = 1'b1;
+        seq_before = seq_pulses;
         @(negedge clk);
         #2 tm_start = 1'b0;
         check(tm_busy === 1'b1, "test run did not start");
+        check(seq_pulses - seq_before == 1,
+              "sequencer clock did not take tm_start");
         while (tm_done !== 1'b1 && cycles < 400) begin
             request(tm_busy, cycles[0], cycles[3:0]);
             edge_of(pulsed, access);
@@ -147,6 +160,11 @@ module hr_ctrl_gate_tb;
             if (!pulsed && access) missing++;
         end
         cs = 1'b0;
+        // the loop counts from the second busy edge; the edge that takes
+        // tm_start and the first busy edge come before it
+        check(seq_pulses - seq_before == cycles + 2,
+              $sformatf("%0d sequencer pulses in a run of %0d cycles",
+                        seq_pulses - seq_before, cycles));
         check(tm_done === 1'b1, "test run did not finish within 400 cycles");
         check(cycles > 200, $sformatf("test run of only %0d cycles", cycles));
         check(writes == 32, $sformatf("%0d test writes clocked", writes));
@@ -162,6 +180,8 @@ module hr_ctrl_gate_tb;
     // -----------------------------------------------------------------------
     // The reset comes as a falling edge after time 0, since a level held
     // from time 0 triggers nothing.
+    int seq_count;
+
     initial begin
         #1 rst_n = 1'b0;
         reset_seen = 1'b1;
@@ -194,10 +214,18 @@ module hr_ctrl_gate_tb;
         restless_cycle(1'b0);
         soc_cycle(1'b0, 1'b0, 4'd0);
 
+        check(seq_pulses == 0, $sformatf("%0d sequencer pulses before the run",
+                                         seq_pulses));
+        $display("sequencer clock before the run: %0d pulses", seq_pulses);
+
         test_run();
+        seq_count = seq_pulses;
         soc_cycle(1'b0, 1'b0, 4'd0);
         soc_cycle(1'b1, 1'b0, 4'd1);
+        soc_cycle(1'b1, 1'b1, 4'd3);
         soc_cycle(1'b0, 1'b0, 4'd0);
+        check(seq_pulses == seq_count, $sformatf(
+              "%0d sequencer pulses after the run", seq_pulses - seq_count));
 
         $display("gate checks %0d failures %0d", checks, failures);
         $finish;
