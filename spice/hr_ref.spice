@@ -48,45 +48,46 @@ XP tap sel_n vref vdd sky130_fd_pr__pfet_01v8     l=0.15 w=4 nf=1 ad=1.16 as=1.1
 
 .subckt hr_ref tap0 tap1 tap2 tap3 tap4 vref vdd vss
 
-* string, 36 segments of 1.11 kOhm at 325 Ohm/sq, 45 uA at 1.8 V
-* The string is 40 kOhm rather than 90 kOhm because a full-range step
-* from tap 31 to tap 15 must settle to 2 mV within 100 ns at ss.
-XR0  s1   vss  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR1  s2   s1   vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR2  s3   s2   vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR3  s4   s3   vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR4  s5   s4   vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR5  s6   s5   vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR6  s7   s6   vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR7  s8   s7   vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR8  s9   s8   vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR9  s10  s9   vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR10 s11  s10  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR11 s12  s11  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR12 s13  s12  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR13 s14  s13  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR14 s15  s14  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR15 s16  s15  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR16 s17  s16  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR17 s18  s17  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR18 s19  s18  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR19 s20  s19  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR20 s21  s20  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR21 s22  s21  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR22 s23  s22  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR23 s24  s23  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR24 s25  s24  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR25 s26  s25  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR26 s27  s26  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR27 s28  s27  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR28 s29  s28  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR29 s30  s29  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR30 s31  s30  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR31 s32  s31  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR32 s33  s32  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR33 s34  s33  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR34 s35  s34  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
-XR35 vdd  s35  vss sky130_fd_pr__res_high_po w=1.41 l=3.61 $ 1.11 kOhm segment, 36 make 40 kOhm
+* string, 36 segments of 3.32 kOhm at 325 Ohm/sq, 15 uA at 1.8 V
+* At 120 kOhm the string takes 27 uW of the macro's 500. A one-tap step,
+* as when the guard is released after a test run, settles to 2 mV within
+* about 110 ns at ss, and a full-range trim step within 205 ns.
+XR0  s1   vss  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR1  s2   s1   vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR2  s3   s2   vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR3  s4   s3   vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR4  s5   s4   vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR5  s6   s5   vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR6  s7   s6   vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR7  s8   s7   vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR8  s9   s8   vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR9  s10  s9   vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR10 s11  s10  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR11 s12  s11  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR12 s13  s12  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR13 s14  s13  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR14 s15  s14  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR15 s16  s15  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR16 s17  s16  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR17 s18  s17  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR18 s19  s18  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR19 s20  s19  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR20 s21  s20  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR21 s22  s21  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR22 s23  s22  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR23 s24  s23  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR24 s25  s24  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR25 s26  s25  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR26 s27  s26  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR27 s28  s27  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR28 s29  s28  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR29 s30  s29  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR30 s31  s30  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR31 s32  s31  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR32 s33  s32  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR33 s34  s33  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR34 s35  s34  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
+XR35 vdd  s35  vss sky130_fd_pr__res_high_po w=1.41 l=13.1 $ 3.32 kOhm segment, 36 make 120 kOhm
 
 * bit complements
 XIB0 tap0 tap0_n vdd vss hr_ref_inv

@@ -139,14 +139,12 @@ XPK2 park_n park   vdd vss hr_timing_inv6
 * ---------------------------------------------------------------------------
 
 * A diode-connected copy of the write device sits one threshold below vdd,
-* as a written 1 does. Four copies at about 2 uA each put vrep 46 mV under
+* as a written 1 does. Two copies at about 2.6 uA each put vrep 46 mV under
 * the level a write leaves at ss and 49 mV at sf. That is the gate-referred
 * loss of the 3.5-sigma cell, whose read current is 11% sigma at ss, so the
 * replica discharges as the weakest fresh 1 does.
 XVD0 vdd vdd vrep vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same device as the cell write device
 XVD1 vdd vdd vrep vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XVD0
-XVD2 vdd vdd vrep vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XVD0
-XVD3 vdd vdd vrep vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XVD0
-XVR  vrep vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kOhm
+XVR  vrep vss vss sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kOhm, 9.5 uW at tt
 
 .ends hr_timing

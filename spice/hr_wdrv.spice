@@ -52,10 +52,10 @@ XNPL pin   park_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 a
 XNXL nstk  park_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, holds a static level
 
 * park inverter
-XPK pstk pin    vdd  vdd sky130_fd_pr__pfet_01v8 l=0.22 w=0.5  nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58 $ short channel for its lower |Vt|, L 0.22 against XNK puts the switching point at 0.49 vdd at tt
+XPK pstk pin    vdd  vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width at L 0.35 against XNK puts the switching point at 0.48 vdd at tt
 XPE wbl  park_n pstk vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable in series with XPK, wider so XPK sets the current
 XNE wbl  park   nstk vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable in series with XNK
-XNK nstk pin    vss  vss sky130_fd_pr__nfet_01v8 l=3.6  w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets 1.4 uA at tt, 40 uW for 16 columns
+XNK nstk pin    vss  vss sky130_fd_pr__nfet_01v8 l=7.2  w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets 0.6 uA at tt, 17.5 uW for 16 columns
 
 * ===========================================================================
 * Read-bitline precharge
