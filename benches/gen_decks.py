@@ -223,13 +223,7 @@ def controller(trim, core_inputs):
              + [f"dout{c}" for c in range(COLUMNS)]
              + ["tm_busy", "tm_done", "tm_pass", "tm_err"] + core_inputs
              + ["core_clk", "vdd_ctrl", "vss", "hr_ctrl_gates"])
-    lines, line = [], "Xctrl"
-    for port in ports:
-        if len(line) + len(port) > 76:
-            lines.append(line)
-            line = "+"
-        line += " " + port
-    return "\n".join(lines + [line])
+    return wrap(["Xctrl"] + ports)
 
 
 def power_deck():

@@ -30,10 +30,11 @@ BENCH_CELLS = {"sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dlclkp_1"}
 
 # Multi-supply and probe cells, which the kit's OpenROAD platform keeps out
 DONT_USE = ["*lpflow*", "*probe*"]
+
 # A clock net with more sinks than CLOCK_TREE_SINKS gets one buffer at its
-# root, in place of a clock tree; smaller nets are left to their driver, as
-# a clock-tree tool would leave them. The kit's tt Liberty gives clkbuf_4 a
-# 0.16 ns edge into 50 fF and 0.48 ns into 160 fF.
+# root, in place of a clock tree, and smaller nets keep their driver. The
+# kit's tt Liberty gives clkbuf_4 a 0.16 ns edge into 50 fF and 0.48 ns
+# into 160 fF.
 CLOCK_BUFFER = "sky130_fd_sc_hd__clkbuf_4"
 CLOCK_TREE_SINKS = 24
 CLOCK_PINS = {"CLK", "CLK_N", "GATE_N"}
