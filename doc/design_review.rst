@@ -18,7 +18,9 @@ taken, and the bench or test that covers it. Cases whose part is not built
 yet name the pending item that holds them. Rows Y1 to Y4 come from the
 review of the change that makes room in CI: checkerboard judged on the
 margin bench's mismatch samples, a two-row trim, a gated core clock and
-test-mode waits that cost the solver almost nothing.
+test-mode waits that cost the solver almost nothing. Rows P1 to P3 come
+from the review of the macro's power row with hr_ctrl in kit cells and of
+the test mode's wait scale against retention.
 
 .. list-table::
    :header-rows: 1
@@ -141,9 +143,10 @@ test-mode waits that cost the solver almost nothing.
      - serious
      - lvt input pair and 4 fF lift plates; the amplifier decides every
        input of 25 mV or more at taps 14, 23 and 31 at tt, ss, ff and the
-       six crossings of doc/crossings.md,
-       within 1.48 ns at tap 14 at ss (2.31 ns with low passives) and
-       0.93 ns elsewhere, with the 0.2 ns step cap
+       six crossings of doc/crossings.md, within 1.58 ns at tap 14 at ss
+       and 1.56 ns with fs devices at 1.62 V (2.55 ns with ss devices and
+       low passives) and 0.93 ns at the other taps, with the 0.2 ns step
+       cap
      - sa block bench at the end taps and the middle at every corner
    * - S2
      - A tenth of a string segment is shorter than one res_high_po head,
@@ -208,3 +211,23 @@ test-mode waits that cost the solver almost nothing.
        failure; the testmode deck makes a SoC write and read before
        tm_start and gives no pass_flag when the read is wrong
      - tests/test_clkgate.py; testmode
+   * - P1
+     - The power row held hr_core alone; with hr_ctrl in kit cells the
+       macro drew 754.9 uW at tt
+     - serious
+     - sequencer clock gated outside runs, latches clocked only when used,
+       core static draw cut from 141 to about 54 uW
+     - power
+   * - P2
+     - The longest wait, 510 us, lies below transistor retention at tt and
+       ff, 85 C, so model_flag cannot fail above retention
+     - serious
+     - none; model_flag stays pending with this reason
+     - pending (model_flag)
+   * - P3
+     - The power row named neither its data nor when the SoC's requests
+       change; a request moving while clk is low raises hr_ctrl's draw
+     - minor
+     - README section 2 names checkerboard data and requests 1 ns after
+       the rising edge
+     - power

@@ -4,7 +4,7 @@
 
 The shortest bench of every block was run once, outside CI, at the
 crossings of the specification's process, supply, temperature and
-passive ranges by `python3 crossings/run.py` on 2026-12-26, on the
+passive ranges by `python3 crossings/run.py` on 2026-12-28, on the
 schematic blocks and the extracted array. The condition beside each
 figure is the specification's limit where a row holds it and the
 block's design target elsewhere.
@@ -15,85 +15,85 @@ block's design target elsewhere.
 |---|---|---|---|---|
 | slow and cold (ss, 1.62 V, 0 C, res and cap high) | cell | written1_v >= 0.7 | 0.8949 | works |
 | slow and cold (ss, 1.62 V, 0 C, res and cap high) | cell | written0_v <= 0.1 | -0.02612 | works |
-| slow and cold (ss, 1.62 V, 0 C, res and cap high) | wdrv | write0_ns <= 1 | 0.1982 | works |
-| slow and cold (ss, 1.62 V, 0 C, res and cap high) | wdrv | write1_ns <= 1 | 0.1925 | works |
-| slow and cold (ss, 1.62 V, 0 C, res and cap high) | wdrv | 0.35 <= park_ratio <= 0.65 | 0.4495 | works |
-| slow and cold (ss, 1.62 V, 0 C, res and cap high) | park | phase_margin_deg >= 60 | 84.19 | works |
+| slow and cold (ss, 1.62 V, 0 C, res and cap high) | wdrv | write0_ns <= 1 | 0.197 | works |
+| slow and cold (ss, 1.62 V, 0 C, res and cap high) | wdrv | write1_ns <= 1 | 0.1969 | works |
+| slow and cold (ss, 1.62 V, 0 C, res and cap high) | wdrv | 0.35 <= park_ratio <= 0.65 | 0.4406 | works |
+| slow and cold (ss, 1.62 V, 0 C, res and cap high) | park | phase_margin_deg >= 60 | 82.5 | works |
 | slow and cold (ss, 1.62 V, 0 C, res and cap high) | sa | errors_low <= 0 | 0 | works |
 | slow and cold (ss, 1.62 V, 0 C, res and cap high) | sa | errors_mid <= 0 | 0 | works |
 | slow and cold (ss, 1.62 V, 0 C, res and cap high) | sa | errors_high <= 0 | 0 | works |
-| slow and cold (ss, 1.62 V, 0 C, res and cap high) | sa | delay_mid_ns <= 1 | 0.8871 | works |
+| slow and cold (ss, 1.62 V, 0 C, res and cap high) | sa | delay_mid_ns <= 1 | 0.8862 | works |
 | slow and cold (ss, 1.62 V, 0 C, res and cap high) | ref | tap_failures <= 0 | 0 | works |
-| slow and cold (ss, 1.62 V, 0 C, res and cap high) | timing | rwl_margin >= 1 | 3.963 | works |
+| slow and cold (ss, 1.62 V, 0 C, res and cap high) | timing | rwl_margin >= 1 | 3.96 | works |
 | slow and cold (ss, 1.62 V, 0 C, res and cap high) | timing | wwl_margin >= 1 | 5.882 | works |
-| slow and cold (ss, 1.62 V, 0 C, res and cap high) | access | access_ns <= 8 | 6.147 | works |
+| slow and cold (ss, 1.62 V, 0 C, res and cap high) | access | access_ns <= 8 | 6.595 | works |
 | fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | cell | written1_v >= 0.7 | 1.094 | works |
 | fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | cell | written0_v <= 0.1 | -0.03443 | works |
-| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | wdrv | write0_ns <= 1 | 0.1526 | works |
-| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | wdrv | write1_ns <= 1 | 0.1285 | works |
-| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | wdrv | 0.35 <= park_ratio <= 0.65 | 0.5297 | works |
-| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | park | phase_margin_deg >= 60 | 85.74 | works |
+| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | wdrv | write0_ns <= 1 | 0.1511 | works |
+| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | wdrv | write1_ns <= 1 | 0.1335 | works |
+| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | wdrv | 0.35 <= park_ratio <= 0.65 | 0.5069 | works |
+| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | park | phase_margin_deg >= 60 | 83.52 | works |
 | fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | sa | errors_low <= 0 | 0 | works |
 | fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | sa | errors_mid <= 0 | 0 | works |
 | fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | sa | errors_high <= 0 | 0 | works |
-| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | sa | delay_mid_ns <= 1 | 0.6319 | works |
+| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | sa | delay_mid_ns <= 1 | 0.6291 | works |
 | fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | ref | tap_failures <= 0 | 0 | works |
 | fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | timing | rwl_margin >= 1 | 8.114 | works |
-| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | timing | wwl_margin >= 1 | 6.709 | works |
-| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | access | access_ns <= 8 | 1.988 | works |
+| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | timing | wwl_margin >= 1 | 6.708 | works |
+| fast and hot at low supply (ff, 1.62 V, 85 C, res and cap low) | access | access_ns <= 8 | 2.229 | works |
 | fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | cell | written1_v >= 0.7 | 0.9546 | works |
 | fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | cell | written0_v <= 0.1 | -0.03458 | works |
-| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | wdrv | write0_ns <= 1 | 0.1985 | works |
-| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | wdrv | write1_ns <= 1 | 0.1531 | works |
-| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | wdrv | 0.35 <= park_ratio <= 0.65 | 0.5694 | works |
-| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | park | phase_margin_deg >= 60 | 84.25 | works |
+| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | wdrv | write0_ns <= 1 | 0.1965 | works |
+| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | wdrv | write1_ns <= 1 | 0.16 | works |
+| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | wdrv | 0.35 <= park_ratio <= 0.65 | 0.5476 | works |
+| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | park | phase_margin_deg >= 60 | 82.38 | works |
 | fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | sa | errors_low <= 0 | 0 | works |
 | fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | sa | errors_mid <= 0 | 0 | works |
 | fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | sa | errors_high <= 0 | 0 | works |
-| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | sa | delay_mid_ns <= 1 | 0.7752 | works |
+| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | sa | delay_mid_ns <= 1 | 0.7736 | works |
 | fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | ref | tap_failures <= 0 | 0 | works |
-| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | timing | rwl_margin >= 1 | 6.591 | works |
+| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | timing | rwl_margin >= 1 | 6.588 | works |
 | fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | timing | wwl_margin >= 1 | 6.358 | works |
-| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | access | access_ns <= 8 | 3.54 | works |
+| fast NMOS and hot at low supply (fs, 1.62 V, 85 C, res and cap low) | access | access_ns <= 8 | 3.882 | works |
 | slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | cell | written1_v >= 0.7 | 1.366 | works |
 | slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | cell | written0_v <= 0.1 | -0.0322 | works |
-| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | wdrv | write0_ns <= 1 | 0.113 | works |
-| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | wdrv | write1_ns <= 1 | 0.1183 | works |
-| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | wdrv | 0.35 <= park_ratio <= 0.65 | 0.4458 | works |
-| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | park | phase_margin_deg >= 60 | 84.5 | works |
+| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | wdrv | write0_ns <= 1 | 0.1127 | works |
+| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | wdrv | write1_ns <= 1 | 0.1194 | works |
+| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | wdrv | 0.35 <= park_ratio <= 0.65 | 0.4421 | works |
+| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | park | phase_margin_deg >= 60 | 82.01 | works |
 | slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | sa | errors_low <= 0 | 0 | works |
 | slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | sa | errors_mid <= 0 | 0 | works |
 | slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | sa | errors_high <= 0 | 0 | works |
-| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | sa | delay_mid_ns <= 1 | 0.5019 | works |
+| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | sa | delay_mid_ns <= 1 | 0.4987 | works |
 | slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | ref | tap_failures <= 0 | 0 | works |
 | slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | timing | rwl_margin >= 1 | 8.544 | works |
 | slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | timing | wwl_margin >= 1 | 7.611 | works |
-| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | access | access_ns <= 8 | 1.473 | works |
+| slow NMOS and cold at high supply (sf, 1.98 V, 0 C, res and cap high) | access | access_ns <= 8 | 1.669 | works |
 | passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | cell | written1_v >= 0.7 | 1.428 | works |
 | passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | cell | written0_v <= 0.1 | -0.03326 | works |
-| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | wdrv | write0_ns <= 1 | 0.115 | works |
-| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | wdrv | write1_ns <= 1 | 0.1046 | works |
-| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | wdrv | 0.35 <= park_ratio <= 0.65 | 0.5589 | works |
-| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | park | phase_margin_deg >= 60 | 86.13 | works |
+| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | wdrv | write0_ns <= 1 | 0.1139 | works |
+| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | wdrv | write1_ns <= 1 | 0.1061 | works |
+| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | wdrv | 0.35 <= park_ratio <= 0.65 | 0.5425 | works |
+| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | park | phase_margin_deg >= 60 | 83.33 | works |
 | passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | sa | errors_low <= 0 | 0 | works |
 | passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | sa | errors_mid <= 0 | 0 | works |
 | passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | sa | errors_high <= 0 | 0 | works |
-| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | sa | delay_mid_ns <= 1 | 0.494 | works |
+| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | sa | delay_mid_ns <= 1 | 0.4933 | works |
 | passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | ref | tap_failures <= 0 | 0 | works |
 | passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | timing | rwl_margin >= 1 | 8.688 | works |
-| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | timing | wwl_margin >= 1 | 7.636 | works |
-| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | access | access_ns <= 8 | 1.385 | works |
+| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | timing | wwl_margin >= 1 | 7.634 | works |
+| passives high, fast devices (ff, 1.98 V, 85 C, res and cap high) | access | access_ns <= 8 | 1.594 | works |
 | passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | cell | written1_v >= 0.7 | 0.901 | works |
 | passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | cell | written0_v <= 0.1 | -0.03322 | works |
-| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | wdrv | write0_ns <= 1 | 0.1982 | works |
-| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | wdrv | write1_ns <= 1 | 0.1925 | works |
-| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | wdrv | 0.35 <= park_ratio <= 0.65 | 0.4495 | works |
-| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | park | phase_margin_deg >= 60 | 84.19 | works |
+| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | wdrv | write0_ns <= 1 | 0.197 | works |
+| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | wdrv | write1_ns <= 1 | 0.1969 | works |
+| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | wdrv | 0.35 <= park_ratio <= 0.65 | 0.4406 | works |
+| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | park | phase_margin_deg >= 60 | 82.5 | works |
 | passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | sa | errors_low <= 0 | 0 | works |
 | passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | sa | errors_mid <= 0 | 0 | works |
 | passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | sa | errors_high <= 0 | 0 | works |
-| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | sa | delay_mid_ns <= 1 | 0.8487 | works |
+| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | sa | delay_mid_ns <= 1 | 0.8489 | works |
 | passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | ref | tap_failures <= 0 | 0 | works |
-| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | timing | rwl_margin >= 1 | 3.856 | works |
+| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | timing | rwl_margin >= 1 | 3.857 | works |
 | passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | timing | wwl_margin >= 1 | 5.888 | works |
-| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | access | access_ns <= 8 | 6.235 | works |
+| passives low, slow devices (ss, 1.62 V, 0 C, res and cap low) | access | access_ns <= 8 | 6.639 | works |

@@ -135,14 +135,16 @@ default charge tolerance of 10 fC until 12.1.
 ## 10 Corner crossings
 
 doc/crossings.md holds the shortest bench of every block at the crossings
-of the specification's ranges, from `make crossings` on the sampled sense
-path with the 0.2 ns step cap of 12.5 (commit 1976b99). All 84 conditions
-were met, as they were with the 3 fC charge tolerance and 1 ns steps.
+of the specification's ranges, from `make crossings` on commit fa01dd7
+with the 0.2 ns step cap of 12.5, the access bench timed from the macro's
+clock through the kit's clock gate. All 84 conditions were met, as they
+were on commit 1976b99 and with the 3 fC charge tolerance and 1 ns steps
+before it.
 
 | # | Failure | Cause | Fix |
 |---|---|---|---|
-| 10.1 | With the first cut's sense path, access was 8.08 ns with ss devices at 1.62 V, 0 C and res and cap low, against 8 ns | vrep, a diode over a res_high_po, fell when a low resistor drew more current, and the replica, already the slowest part of a read, tripped later | the inverter detector trips at a share of vdd (8.7); access was 4.77 ns at that crossing and 4.79 ns at ss with 1 ns steps, and is 6.24 and 6.15 ns with the step cap (12.6) |
-| 10.2 | The hr_sa bench misread 23 inputs at tap 14 with ss devices and res and cap low | the 2 fF lift plates scale with the MIM corner while the gates of the pair do not, so at cap low the lift no longer brought the pair out of weak inversion at the lowest tap | lift plates of 4 fF. Tap 14 now decides in 2.31 ns at that crossing and 1.48 ns at ss, for 9 uW more at tt (484.5 uW, 487.9 uW with the step cap) |
+| 10.1 | With the first cut's sense path, access was 8.08 ns with ss devices at 1.62 V, 0 C and res and cap low, against 8 ns | vrep, a diode over a res_high_po, fell when a low resistor drew more current, and the replica, already the slowest part of a read, tripped later | the inverter detector trips at a share of vdd (8.7); access was 4.77 ns at that crossing and 4.79 ns at ss with 1 ns steps, and 6.24 and 6.15 ns from the core's clock pin with the step cap (12.6, commit 1976b99) |
+| 10.2 | The hr_sa bench misread 23 inputs at tap 14 with ss devices and res and cap low | the 2 fF lift plates scale with the MIM corner while the gates of the pair do not, so at cap low the lift no longer brought the pair out of weak inversion at the lowest tap | lift plates of 4 fF. Tap 14 then decided in 2.31 ns at that crossing and 1.48 ns at ss, for 9 uW more at tt (484.5 uW, 487.9 uW with the step cap, core alone, commit 1976b99); with the 120 kOhm string of 14.6 it decides in 2.55 and 1.58 ns |
 
 ## 11 Margin under mismatch
 
@@ -152,7 +154,10 @@ run outside CI as three sweeps of ten seeds side by side, at nice 19
 beside the CI run and alone after it. All 60 met the row with no read
 error; samples 1 to 5 gave the same figures as the CI row. It replaces
 the partial sweep with the 3 fC charge tolerance, in which samples 2 and
-4 at ss misread (11.3).
+4 at ss misread (11.3). On commit fa01dd7, with the two-row trim, the
+first sweep (seeds 1 to 10 at ss and ff) met the row in all 20 samples
+with no read error, worst 302.5 mV at ss (seed 10) and 903.7 mV at ff;
+the other two sweeps were not finished, and the outputs were not kept.
 
 | # | Failure | Cause | Fix |
 |---|---|---|---|
@@ -182,23 +187,61 @@ failures. They were not run again to tell which.
 
 ## 13 Sense-path plots
 
-One write and read of column 3 (row 0 written 1 and row 15 written 0 at
-the centre code 8, then both read) was run by hand on the extracted array
-and the schematic periphery of commit 1976b99, with the 0.2 ns step cap, at
-ss (1.62 V, 0 C, res and cap high) and ff (1.98 V, 85 C, res and cap low).
-rbl3, vref, sae, dout3, both storage nodes and the sampled gates were
-plotted and read; the plots are not committed.
+One write and read of column 3 (all 1s into row 0 and all 0s into row 15
+at the centre code 8, then both read) was run by hand through `signoff
+sim` on the extracted array and the schematic periphery of commit
+fa01dd7, with the 0.2 ns step cap and the clock through the kit's
+dlclkp_1, at ss (1.62 V, 0 C, res and cap high) and ff (1.98 V, 85 C,
+res and cap low). rbl3, vref, sae, dout3, both storage nodes, wbl3, the
+replica bitline and the sampled gates of column 3 were plotted and
+read; the plots are not committed.
 
-- Stored 1 at ss: rbl3 falls from 1.62 V and is at 14 mV when sae crosses
-  half supply, 5.18 ns after the clock edge; the replica stands for the
-  3.5-sigma cell, so the nominal bitline reaches the floor 0.17 ns before
-  the sample. At ff sae crosses 0.87 ns after the edge with rbl3 at 49 mV.
+- Stored 1: rbl3 is at 30 mV when sae crosses half supply, 5.73 ns
+  after the macro's clock edge at ss, and at 47 mV 1.20 ns after it at
+  ff.
 - Stored 0: the rising read word line lifts the floating rbl3 above vdd
-  before the sample, by 85 mV at ss and 0.16 V at ff, which widens the
+  before the sample, by 100 mV at ss and 158 mV at ff, which widens the
   input of a 0.
-- vref moves by 30 mV at ss and by up to 0.1 V at ff around the sense, and
-  stood 64 mV above its idle level at the ff decision; the margin bench
-  takes vref at each decision, so this is inside the measured margins.
+- vref stands 18 to 23 mV above its idle level at the ss decisions and
+  about 70 mV above it at ff, from the sample switches opening, and the
+  margin bench takes vref at each decision. When the sample plates
+  reconnect after sae falls, vref dips by 40 mV after the all-1 read and
+  by 97 mV after the all-0 read, and it is within 3.3 mV (ss) and 9.1 mV
+  (ff) of its idle level when the next read samples, 20 ns after the
+  last.
 - Both reads decided right at both corners, and the storage nodes held
-  0.89 V (ss) and 1.39 V (ff) for a 1 and within 30 mV of 0 V for a 0
+  0.88 V (ss) and 1.38 V (ff) for a 1 and within 40 mV of 0 V for a 0
   through the reads.
+- wbl3 comes back from a write more slowly than before (section 14).
+
+## 14 Macro power
+
+Figures in this section come from `signoff sim` runs of the power bench
+at tt (1.80 V, 27 C) on the extracted array and the schematic periphery,
+with hr_ctrl mapped to kit cells by rtl/synth.py and every kit cell
+extracted from the kit's layout, unless an entry names another run. The
+traffic is alternating writes and reads of checkerboard data.
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| 14.1 | The power row held hr_core alone (487.9 uW), and with hr_ctrl in kit cells beside it the macro drew 754.9 uW: hr_core 491.2 and hr_ctrl 263.7 | the power deck drove the core from PWL sources, and hr_ctrl ran only as RTL in Icarus, where it draws nothing. Its 55 sequencer flops and 39 request latches took clk in every cycle; the kit's Liberty gives a dfrtp_1 clock pin 0.046 pJ a cycle and a latch 0.033 pJ, about 190 uW at 50 MHz for those cells alone | the power bench runs hr_core behind hr_ctrl's kit-cell netlist, each on its own supply, and prints core_uw, ctrl_uw and their sum power_uw; it prints no figure unless every read returns its word |
+| 14.2 | hr_ctrl read 146.9 uW in the first macro run against 263.7 uW with its cells extracted | signoff supplies the kit's schematics for kit cells that a deck includes, and they carry no junction areas and no wiring | rtl/synth.py writes build/gates/kit_cells.toml, whose [[cell]] entries with parasitics = "c" have signoff extract every kit cell of the benches from the kit's layout (the access bench's dlclkp_1 too) |
+| 14.3 | With the sequencer's clock gated and the address and data latches opened only before an access or a write, hr_ctrl alone still drew 115.7 uW (its outputs on their route loads, dout held) | the bench moved the SoC's requests 2 ns after the falling edge, so the enable of the previous write held the data latches open for the first 2 ns of every low phase | the bench launches each request 1 ns after the rising edge, as the SoC's own flops do (98.9 uW in the same run); the Icarus test of the gate still moves requests through both phases |
+| 14.4 | hr_ctrl drew 106.0 uW in the macro, 22 uW of its 99 alone in four clock buffers | Yosys' clkbufmap put a clkbuf_4 on every clock and latch-enable net, down to nets of four latches | a buffer only on clock nets of more than 24 sinks, which leaves the idle sequencer clock; 83.8 uW alone |
+| 14.5 | Five tap latches took clk in every cycle for a trim code that is static | the tap passed through the request latches | outside a test run the tap follows the trim code directly, and its latches load from the cycle that takes tm_start; 74.0 uW alone, 81.6 uW in the macro |
+| 14.6 | The core still drew 492 uW of the 500 | its static draw was 141 uW: the reference string 81, the 16 park inverters 40 and the vrep diodes 19 | the string from 40 to 120 kOhm (27 uW), the park sink from L 3.6 to 7.2 um with its source at W 0.42 L 0.35 (0.6 uA a column at tt, 17.5 uW), and vrep from two diodes over 200 kOhm at the same current density (9.5 uW): the core draws 411.0 uW and the macro 492.5 uW (410.8 and 492.4 uW in the CI run of README section 2). Against four vrep diodes in the same circuit, ss sample 4 of the margin bench moved from code 7 and 474.4 mV to code 6 and 305.7 mV and sample 2 from 409.0 to 550.8 mV (signoff sim margin at ss); the static vrep is the same to 0.3 mV, and the cause of the move was not analysed |
+| 14.7 | The planted park-loop fault passed park_stability (worst 65.1 degrees at fs) | the lower park current lowered the loop's unity-gain frequency, so the fault's 1.8 um loop gate no longer reached it | the fault copies the park sink's line (W 0.42, L 7.2) into the loop gate, as a slip would: 59.9, 42.4 and 30.7 degrees at tt, ff and fs |
+
+The string's higher resistance slows vref. The hr_ref block bench gives
+a full-range step 111 ns up and 204 ns down to 2 mV at ss (45 and 78 ns
+at 40 kOhm), and 20 ns after its kick vref is within 3.3 to 8.8 mV over
+the five corners (4.7 to 6.5 mV before). A one-tap step, which the test
+mode makes when it releases the guard, settles to 2 mV in about 110 ns
+at ss, about the five settle cycles of tm_busy. The park returns a write
+bitline more slowly: 7.2 and 8.6 ns after a 0 and a 1 at tt (3.0 and
+4.5 ns before). In the sense-path run of section 13 at ss, a bitline
+released at 1.62 V after a write of 1 was still at 0.85 V 13 ns later,
+against its park level of 0.71 V. A read does not use the write bitline,
+and during hold the level only sets the leakage of the write device, so
+no row moves with it, but a write disturbs the other rows of its column
+for that longer time (disturb_bench, pending).
