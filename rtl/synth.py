@@ -20,7 +20,9 @@ SOURCES = [ROOT / "rtl" / "hr_clkgate.sv", ROOT / "rtl" / "hr_ctrl.sv"]
 TOP = "hr_ctrl"
 SUBCKT = "hr_ctrl_gates"
 
-PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+# The kit is read from $PDK_ROOT, and main() stops when it is not set.
+PDK_ROOT = os.environ.get("PDK_ROOT", "")
+PDK = pathlib.Path(PDK_ROOT) / "sky130A"
 LIBERTY = PDK / "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 KIT_NETLIST = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -223,6 +225,8 @@ def spice_netlist(design, ports_of):
 
 
 def main():
+    if not PDK_ROOT:
+        raise SystemExit("synth: PDK_ROOT is not set")
     design = synthesise()
     buffers = buffer_clocks(design["modules"][TOP])
     used = {cell["type"] for cell in design["modules"][TOP]["cells"].values()}

@@ -139,3 +139,10 @@ def test_the_netlist_of_the_design_is_unchanged_by_a_copy():
     kept = copy.deepcopy(original)
     synth.spice_netlist(original, PORTS)
     assert original == kept
+
+
+def test_a_missing_kit_root_stops_the_writer(monkeypatch):
+    monkeypatch.setattr(synth, "PDK_ROOT", "")
+    monkeypatch.setattr(synth, "synthesise", lambda: pytest.fail("ran"))
+    with pytest.raises(SystemExit, match="PDK_ROOT is not set"):
+        synth.main()
