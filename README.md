@@ -72,8 +72,8 @@ corner. All 25 read every bit right. The worst sense margin of each corner
 was 305.7 mV at ss (sample 4, code 6), 605.4 at sf, 682.1 at fs, 743.2 at
 tt and 924.4 mV at ff. A margin from these settings carries about 10% of
 step error (design notes 12.5). No whole-array trim of the mismatch
-samples away from tt has been run on this circuit. On the circuit of
-commit 7f1f3c9, against the whole-array trims of commit 1976b99
+samples away from tt has been run on this circuit. In the CI run of
+commit 7f1f3c9 (extracted array, the circuit before fa01dd7), against the whole-array trims of commit 1976b99
 (doc/mismatch.md samples 1 to 5), the two-row trim kept a code one step
 lower for ss samples 1, 3 and 5 and ff sample 4 and the same code for the
 other six samples at ss and ff, which cost 47 to 50 mV of worst margin at
@@ -106,9 +106,10 @@ while clk is low passes the open request latches and raises hr_ctrl's
 draw: on the state of hr_ctrl in design notes 14.3, before the clock
 buffer and tap changes of 14.4 and 14.5, hr_ctrl alone drew 115.7 uW with
 the requests moving 2 ns after the falling edge against 98.9 uW with the
-launch of the bench (signoff sim at tt). Other data moves both shares. In
+launch of the bench (signoff sim at tt, kit cells extracted). Other data moves both shares. In
 a copy of the deck that wrote and read all-1 words in the same traffic
-(signoff sim at tt, commit fa01dd7, outside CI), hr_core drew 431.8 uW
+(signoff sim at tt, commit fa01dd7, extracted array and kit cells,
+outside CI), hr_core drew 431.8 uW
 against 411.0 in the deck as committed, as every read then discharges all
 16 read bitlines for the precharge to restore, and hr_ctrl drew 53.2 uW
 against 81.6, with no din bit changing between writes. The
@@ -259,18 +260,20 @@ The sources are laid out as follows.
 Every row not met and every part not built yet is listed in
 signoff/pending, which CI prints. The real-number model, the logic bench
 and the OpenROAD flow of hr_ctrl are not written, and the two planted
-faults that belong to them come with those parts. model_flag waits for
-the real-number model, and the longest wait of the test mode (510 us)
-lies below transistor retention at tt and ff, 85 C (10923 and 17402 us),
-so no wait step lies above retention and the flag passes at every step as
-built. The guard is one string tap, so it is 45 mV at 1.62 V and 55 mV at
-1.98 V. The seeded margin sweep of `make mismatch` has been run on the
-current circuit for its first ten seeds alone, and no whole-array trim of
-the samples away from tt has been run beside it, so it does not yet state
-how often the two-row trim keeps another code than a trim from every cell.
-The reads of the retention bench, which holds for milliseconds, still
-have only the 3 fC charge tolerance, and one of them misread with about
-30 mV of input at ff (design notes 9.11). After a write the park
-returns a write bitline in 7.2 and 8.6 ns at tt (after a 0 and a 1), and
-the write disturbs the other rows of its column over that time; the
-write-disturb bench that is to measure this is pending (design notes 14).
+faults that belong to them come with those parts. model_flag waits for the
+real-number model, and the longest wait of the test mode (510 us) lies
+below transistor retention at tt and ff, 85 C (10923 and 17402 us, CI run
+of section 2, extracted array), so no wait step lies above retention and
+the flag passes at every step as built; the longer wait scales of the plan
+are not built (wait_scale). The guard is one string tap, so it is 45 mV at
+1.62 V and 55 mV at 1.98 V. The seeded margin sweep of `make mismatch` has
+been run on the current circuit for its first ten seeds alone, and no
+whole-array trim of the samples away from tt has been run beside it, so it
+does not yet state how often the two-row trim keeps another code than a
+trim from every cell. The reads of the retention bench, which holds for
+milliseconds, still have only the 3 fC charge tolerance, and one of them
+misread with about 30 mV of input at ff (design notes 9.11). After a write
+the park returns a write bitline in 7.2 and 8.6 ns at tt after a 0 and a 1
+(hr_wdrv block bench, schematic, commit fa01dd7), and the write disturbs
+the other rows of its column over that time; the write-disturb bench that
+is to measure this is pending (design notes 14).
