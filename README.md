@@ -37,8 +37,8 @@ that an access uses.
 ## 2 Results
 
 The figures below come from the `signoff run` of .ci/run on a clean clone
-of commit b2f07ca with an empty HOME, on 8 cores with signoff 1.6c
-(4008 s of wall time). Every bench of the macro ran on the drawn array,
+of commit 1b38859 with an empty HOME, on 8 cores with signoff 1.6c
+(4112 s of wall time). Every bench of the macro ran on the drawn array,
 extracted with its wire capacitance, and on the schematic periphery with
 junction areas. The access bench also ran the kit's
 sky130_fd_sc_hd__dlclkp_1 as transistors, and the power bench ran hr_ctrl
@@ -164,9 +164,9 @@ via3, which cover every cell.
 Each bench's cost below is the sum of its ngspice runs in the CI run of
 section 2, each from the creation of its deck to the last write of its
 log. Eight runs shared the eight cores for most of the run, and each took
-1.2 to 1.5 times as long as the same run at one corner with few others
-beside it (a margin run at tt 10.9 to 12.6 minutes against 8.7, a
-testmode run 25.0 to 26.6 minutes against 17.5 to 21, times alone taken
+1.1 to 1.6 times as long as the same run at one corner with few others
+beside it (a margin run at tt 9.3 to 11.8 minutes against 8.7, a
+testmode run 25.6 to 27.4 minutes against 17.5 to 21, times alone taken
 on commit 7f1f3c9). Every ngspice run
 of the macro holds 1.8 to 2.4 GB, and the power run, with hr_ctrl's 464
 kit cells extracted, about 5 GB; the memory in use on the machine peaked
@@ -174,21 +174,21 @@ at 18 GB of 23.
 
 | Bench | ngspice runs | Core-minutes | Longest run (min) | Budget |
 |---|---|---|---|---|
-| margin (20 two-row trims, 25 whole-array runs) | 45 | 308.8 | 12.6 | 235 |
-| testmode | 5 | 127.8 | 26.6 | 100 |
-| retention (ff, ff at 85 C, tt at 85 C) | 9 | 42.1 | 8.2 | 40 |
-| rw (tt) | 1 | 12.8 | 12.8 | 12 |
-| power (hr_core and hr_ctrl in kit cells) | 1 | 11.8 | 11.8 | 13 for these four |
-| access | 1 | 1.1 | 1.1 | |
+| margin (20 two-row trims, 25 whole-array runs) | 45 | 303.6 | 12.9 | 235 |
+| testmode | 5 | 133.5 | 27.4 | 100 |
+| retention (ff, ff at 85 C, tt at 85 C) | 9 | 47.2 | 9.5 | 40 |
+| rw (tt) | 1 | 14.7 | 14.7 | 12 |
+| power (hr_core and hr_ctrl in kit cells) | 1 | 12.7 | 12.7 | 13 for these four |
+| access | 1 | 1.5 | 1.5 | |
 | park and its fault | 10 | 0.0 | 0.0 | |
 | hr_array (DRC, LVS, extraction, bench, fault) | | about 1 | | |
-| Total | | 505.6 | | 400 |
+| Total | | 514.3 | | 400 |
 
-The whole run took 4008 s (66.8 minutes) and 506 core-minutes, against
+The whole run took 4112 s (68.5 minutes) and 514 core-minutes, against
 3985 s and 500 core-minutes for commit 7f1f3c9, whose power bench ran
 hr_core alone for 3.1 core-minutes. It stays above the 55-minute and
 400 core-minute budget and the 45-minute aim, so ci_time stays in
-signoff/pending. The same 506 core-minutes would take about 4.2 hours on
+signoff/pending. The same 514 core-minutes would take about 4.3 hours on
 a machine with 2 cores. signoff runs the retention bench at ff and again
 at ff, 85 C, the same condition, because the retention and
 model_agreement rows name it in two ways, which costs about 14
